@@ -1,0 +1,47 @@
+CONFIG := signoff/atisar.toml
+CORNER ?= ss_1v14_m40
+LEAVES := bias ota tgate dac_switch comparator
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+BENCHES := openloop stability noise startup comparator settling conversion
+
+.PHONY: all netlists cosim typ corners mc test layout drc lvs pex model sndr datasheet clean
+
+all: netlists spice/cdac.spice cosim
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.tcl
+	tclsh xschem/netlist.tcl build/xschem $*
+
+spice/cdac.spice: spice/cdac.tcl
+	tclsh spice/cdac.tcl > $@
+
+cosim: build/cosim/sar_control.so
+
+build/cosim/sar_control.so: rtl/sar_control.sv
+	@echo "the controller's d_cosim build is not written yet" >&2; exit 1
+
+typ: all
+	signoff sim $(CONFIG) conversion --corner tt_1v20_27
+
+corners: all
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+mc: all
+	signoff sim $(CONFIG) openloop --corner tt_1v20_27 --samples 30
+	signoff sim $(CONFIG) settling --corner tt_1v20_27 --samples 30
+
+test:
+	tclsh tests/all.tcl
+
+layout drc lvs pex:
+	@echo "make $@: the driver core is not drawn yet" >&2; exit 1
+
+model sndr:
+	@echo "make $@: the behavioural model is not built yet" >&2; exit 1
+
+datasheet:
+	@echo "make datasheet: the datasheet is not built yet" >&2; exit 1
+
+clean:
+	rm -rf build
