@@ -2,7 +2,7 @@ CONFIG := signoff/atisar.toml
 CORNER ?= ss_1v14_m40
 LEAVES := bias ota tgate dac_switch comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := openloop stability noise startup comparator settling conversion
+BENCHES := ron openloop stability noise startup comparator settling conversion
 
 .PHONY: all netlists cosim typ corners mc test layout drc lvs pex model sndr datasheet clean
 
@@ -18,8 +18,16 @@ spice/cdac.spice: spice/cdac.tcl
 
 cosim: build/cosim/sar_control.so
 
-build/cosim/sar_control.so: rtl/sar_control.sv
-	@echo "the controller's d_cosim build is not written yet" >&2; exit 1
+# vlnggen names the library after its first .v source and exits 0 when
+# Verilator fails, so the wrapper goes in through a .v link and the library
+# is looked for afterwards
+build/cosim/sar_control.so: rtl/sar_control.sv rtl/sar_cosim.sv
+	rm -rf build/cosim/sar_control.so build/cosim/sar_control_obj_dir
+	mkdir -p build/cosim
+	ln -sf ../../rtl/sar_cosim.sv build/cosim/sar_control.v
+	cd build/cosim && ngspice vlnggen -- -Wall -Wno-DECLFILENAME --top-module sar_cosim \
+		sar_control.v ../../rtl/sar_control.sv < /dev/null
+	test -f $@
 
 typ: all
 	signoff sim $(CONFIG) conversion --corner tt_1v20_27

@@ -1,0 +1,65 @@
+whole channel converting eight column levels with the controller in the loop
+
+* One dummy conversion, then eight at 0.16 to 0.44 V in 0.04 V steps. The column moves in the middle
+* of the conversion before its own, so the driver has the rest of that conversion and the track window.
+
+.include $ROOT/spice/driver_core.spice
+.include $ROOT/spice/cdac.spice
+.include $ROOT/spice/channel.spice
+.include $ROOT/spice/sar_logic.spice
+
+vdd vdd 0 {vdd}
+
+* references through 50 Ohm
+vrefp_source refp_source 0 0.9
+rrefp refp_source vrefp 50
+vrefn_source refn_source 0 0.3
+rrefn refn_source vrefn 50
+vcm_source cm_source 0 0.6
+rcm cm_source vcm 50
+vr4_source r4_source 0 0.4
+rr4 r4_source vr4 50
+
+* column through its 2 kOhm
+vcolumn column 0 pwl(0 0.16 325n 0.16 325.1n 0.20 525n 0.20 525.1n 0.24 725n 0.24 725.1n 0.28 925n 0.28 925.1n 0.32 1125n 0.32 1125.1n 0.36 1325n 0.36 1325.1n 0.40 1525n 0.40 1525.1n 0.44)
+rcolumn column col 2k
+
+* nominal gain code 4
+vgain2 gain2 0 {vdd}
+vgain1 gain1 0 0
+vgain0 gain0 0 0
+
+* 80 MHz clock and reset
+vclock clk 0 pulse(0 {vdd} 0 0.1n 0.1n 6.15n 12.5n)
+* reset is pulled low after the start because the controller acts on it only at an edge
+vreset rst_n 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 20n 0 20.1n {vdd})
+
+xlogic vdd 0 clk rst_n comp track sample clkc b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid sar_logic
+
+xchannel vdd 0 col vr4 vcm vrefp vrefn gain2 gain1 gain0 track sample clkc
++ b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 comp channel
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
+tran 0.5n 1830n
+meas tran supply_average avg i(vdd) from=225n to=1825n
+let supply_ma = -1000 * supply_average
+echo "supply_ma = $&supply_ma"
+linearize
+let valid = v(valid)
+let code9 = v(code9)
+let code8 = v(code8)
+let code7 = v(code7)
+let code6 = v(code6)
+let code5 = v(code5)
+let code4 = v(code4)
+let code3 = v(code3)
+let code2 = v(code2)
+let code1 = v(code1)
+let code0 = v(code0)
+wrdata conversion.txt valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+.endc
+.end
