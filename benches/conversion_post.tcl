@@ -47,7 +47,9 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         exit 1
     }
     foreach level $levels code [dict get $report codes] error [dict get $report errors] {
-        puts "level $level V: code $code, [format %+.2f $error] LSB after endpoint trim"
+        set name code_[string map {. v} [format %.2f $level]]
+        puts "$name = $code"
+        puts "error_[string range $name 5 end]_lsb = [format %.2f $error]"
     }
     puts "max_error_lsb = [format %.3f [dict get $report max_error_lsb]]"
 }

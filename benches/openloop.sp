@@ -46,6 +46,9 @@ cwire_out out 0 20f
 op
 let out_v = v(out)
 echo "out_v = $&out_v"
+* differential input at the operating point: the offset plus about 0.15 mV that holds 0.6 V out
+let offset_mv = 1000 * (v(inn_amp) - v(vr4))
+echo "offset_mv = $&offset_mv"
 ac dec 10 1 1meg
 let gain = vdb(out)
 let gain_db = gain[0]

@@ -30,13 +30,16 @@ is not yet in place says so.
      - serious
      - 400 uA second-stage source, slew budgeted with (I7 - I_Rf)/(C_L + Cc), mid-scale pattern on
        the DAC in cycle 15.
-     - settling at ss_1v14_m40, both directions.
+     - settling at ss_1v14_m40, both directions. The first cut misses there (0.735 mV, listed in
+       the pending list).
    * - DR3
      - At ff_1v26_85 the bias current is 1.6 times typical while gm rises 1.1 times, so the first
        stage loses 3 dB and a 47 + 21 dB split gives 64 dB.
      - serious
-     - Gain split sized at the hot corner, 72 dB at typical.
-     - openloop at ff_1v26_85.
+     - Gain split sized at the hot corner, 72 dB at typical. The first stage is telescopic, because
+       the lv NMOS mirror alone gives too little gain.
+     - openloop at ff_1v26_85. The first cut misses there (57.3 dB, listed in the pending list),
+       because the cascode stack loses headroom.
    * - DR4
      - A minimum-length transmission gate at 0.6 V, ss, 1.14 V and -40 C sits at or below threshold,
        and three switches in series would need about 0.55 pF a side.
@@ -57,7 +60,8 @@ is not yet in place says so.
        reaches the output at 0.28 to 0.39 mV.
      - serious
      - RC filter on the second stage's bias inside the op-amp.
-     - noise at every corner.
+     - noise at every corner. The first cut misses at ff_1v26_85 (0.268 mV, listed in the pending
+       list).
    * - DR7
      - A start-up bench that only ramps the supply from 0 V can pass with no start-up device.
      - serious
@@ -68,7 +72,9 @@ is not yet in place says so.
      - omega2 = gm6/(C_E + C_L) is 16 % high against the full expression, so Rz = 1/gm6 gives about
        56 degrees.
      - minor
-     - Rz between 1 and 1.5 kOhm, for a left-half-plane zero near 1.2e9 rad/s.
+     - Rz between 1 and 1.5 kOhm, for a left-half-plane zero near 1.2e9 rad/s. The first cut uses
+       0.85 kOhm with a Cc of 1.65 pF, which the noise row sets above the rule's 0.7 pF, and has 70 to
+       85 degrees at the three corners.
      - stability at every corner.
    * - R1
      - The mid-scale pattern in cycle 15 leaves the top plate floating with the charge of the last

@@ -51,6 +51,20 @@ The second stage is M6 (gm 3.7 mS) with the source M7 (400 uA). M7's gate takes 
 2.2 kOhm and 1.4 pF to vdd. A slower filter (52 kOhm) lowered the noise by less than 1 percent and
 left a settling tail, because the output's swing couples into that node through M7's Cgd.
 
+The compensation follows the rule for a two-stage op-amp used at a closed-loop gain A0 (Frequency
+Compensation, AMPAD lecture notes, section "Choosing the value of Cc based on closed-loop gain",
+case (i)): Cc = 1.73 gm1/(A0 omega2) for 60 degrees, with omega2 = gm6/(C_E + C_L). A0 is the noise
+gain in use, 3 for an inverting gain of -2, and C_L is the load in track (the DAC, its switches, Cf
+and the wiring, about 3 pF). With the operating point below (gm1 1.34 mS, gm6 3.74 mS, C_E about
+0.4 pF) omega2 is near 1.1e9 rad/s and the rule gives about 0.7 pF. A Cc sized for unity gain
+would be three times larger. The first cut carries 1.65 pF, between the two, because the first stage's
+noise goes as kT/Cc and the driver noise row binds. The noise and stability benches at tt_1v20_27,
+run on a copy of the schematic with Cc at 0.8 pF (23 um square), gave 0.317 mV of noise against the
+0.25 mV row, and 55 degrees at 0.9 V output with a crossover of 70 MHz. With Rz the margin is then 78 degrees at the
+typical corner, well above the 60 degrees that the rule aims at, and the crossover is 38 MHz. Moving
+Cc toward the rule's value buys bandwidth for the slow corner's settling only if the noise is
+lowered elsewhere, which is the main trade of the corner work.
+
 Cc is 1.65 pF (cap_cmim, 33 um square) and Rz is 0.85 kOhm (rppd). Rz sits below the 1 to 1.5 kOhm
 of the plan because the margin is already near 80 degrees and a larger Rz raised the integrated
 noise. Cf (0.3 pF across the string) cancels the input pair's pole against the source resistance and
