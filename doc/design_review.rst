@@ -92,9 +92,12 @@ is not yet in place says so.
        plates.
      - serious
      - Every track and top-plate switch PMOS has its body on vdd. The R_on sweep was run with that
-       connection.
-     - ron at ss_1v14_m40. A conversion at 85 C with the column stepping during hold is not in place
-       yet.
+       connection. At ff_1v26_85 the MSB switch's PMOS with its body on the driver side carried
+       3.2 uA in hold with 0.6 V across it, and 0.12 nA with its body on vdd (a scratch deck on a
+       copy of the schematic).
+     - hold_leak at every corner, on the project's own row track_hold_leak (at most 10 nA, which
+       moves the MSB bottom plate by about 2 uV through its reference switch). 1.2 nA at
+       ff_1v26_85.
    * - R3
      - Phase margin is lowest at the top of the output span, where Rf takes the most of the second
        stage's current, so a bench at 0.6 V can pass while the driver is below 60 degrees at 0.9 V.

@@ -34,27 +34,32 @@ doc/switch_sizing.rst and doc/design_review.rst.
 
 ## Results
 
-Figures at tt_1v20_27, on the schematic with estimated wire loads. Each is from
-`signoff sim signoff/atisar.toml BENCH --corner tt_1v20_27` on the commit that added this table.
-Noise figures are .noise estimates, because ngspice has no periodic noise analysis.
+Figures on the schematic with estimated wire loads, from `signoff run signoff/atisar.toml` as
+`.ci/run` runs it, at tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (spec/table.md of that run). The
+mismatch row is 30 fixed-seed samples at the typical corner. Noise figures are .noise estimates,
+because ngspice has no periodic noise analysis.
 
-| Row | Limit | Figure | Bench |
-|---|---|---|---|
-| Eight DC conversions after endpoint trim (conversion_typ) | at most 1.5 LSB | 1.00 LSB | conversion |
-| Total supply current, averaged over eight conversions | at most 0.8 mA | 0.670 mA | conversion |
-| Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.081 mV | settling |
-| Settling, 30 mismatch samples, worst | at most 0.29 mV | 0.166 mV | settling |
-| Settling at 40 ns (stretch) | at most 0.29 mV | 0.184 mV | settling |
-| Driver open-loop DC gain at 0.6 V output | at least 66 dB | 72.9 dB | openloop |
-| Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 78.4 deg | stability |
-| Phase margin in hold | at least 45 deg | 90.4 deg | stability |
-| Driver and resistor noise at the DAC (.noise estimate) | at most 0.25 mV | 0.235 mV | noise |
-| Comparator input-referred noise (.noise estimate) | at most 0.2 mV | 0.094 mV | comparator |
-| Bias start-up, worst of three starts | at most 2 us | 1.08 us | startup |
+| Row | Limit | tt_1v20_27 | Worst corner | Status |
+|---|---|---|---|---|
+| Eight DC conversions after endpoint trim (typical) | at most 1.5 LSB | 1.00 LSB | | met |
+| Eight DC conversions after endpoint trim (every corner) | at most 3 LSB | 1.00 LSB | 1.00 LSB (tt) | met |
+| Total supply current, averaged over eight conversions | at most 0.8 mA | 0.670 mA | | met |
+| Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.081 mV | 0.735 mV (ss) | missed at ss |
+| Settling, 30 mismatch samples | at most 0.29 mV | 0.166 mV | | met |
+| Settling at 40 ns (stretch) | at most 0.29 mV | 0.184 mV | 3.68 mV (ss) | missed at ss |
+| Driver open-loop DC gain at 0.6 V output | at least 66 dB | 72.9 dB | 57.3 dB (ff) | missed at ff |
+| Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 78.4 deg | 70.5 deg (ff) | met |
+| Phase margin in hold | at least 45 deg | 90.4 deg | 82.7 deg (ff) | met |
+| Driver and resistor noise at the DAC (.noise estimate) | at most 0.25 mV | 0.235 mV | 0.268 mV (ff) | missed at ff |
+| Comparator input-referred noise (.noise estimate) | at most 0.2 mV | 0.094 mV | 0.122 mV (ff) | met |
+| Bias start-up, worst of three starts | at most 2 us | 1.08 us | 1.08 us (tt) | met |
+| Track switch current in hold, 0.6 V across it (project's own row) | at most 10 nA | 0.064 nA | 1.2 nA (ff) | met |
 
 The eight codes at tt_1v20_27 are 984, 848, 711, 575, 439, 304, 168 and 32 for column levels of
-0.16 to 0.44 V in 0.04 V steps. Rows that are not met at every corner yet, and every part that is not
-built yet, are listed with their best figures in signoff/pending, which CI prints.
+0.16 to 0.44 V in 0.04 V steps. The planted fault that disconnects the bias start-up device is caught
+by the startup row. The model, logic and flow rows are not measured yet. Every row that is missed
+and every part that is not built yet stands with its best figure in signoff/pending, which CI prints,
+so the run ends in SIGNOFF OPEN and nothing is signed off yet.
 
 ## Use
 
