@@ -2,7 +2,7 @@ CONFIG := signoff/atisar.toml
 CORNER ?= ss_1v14_m40
 LEAVES := bias ota tgate dac_switch comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := ron openloop stability noise startup comparator settling conversion
+BENCHES := ron hold_leak openloop stability noise startup comparator settling conversion
 
 .PHONY: all netlists cosim typ corners mc test layout drc lvs pex model sndr datasheet clean
 

@@ -103,30 +103,6 @@ proc measure::edges {times values level direction} {
     return $found
 }
 
-# mean of values between two times, by the trapezoid rule
-proc measure::mean {times values start stop} {
-    if {$stop <= $start} {
-        error "measure: mean over an empty window ($start to $stop)"
-    }
-    set area 0.0
-    set previous_time $start
-    set previous [value_at $times $values $start]
-    foreach time $times value $values {
-        if {$time <= $start} {
-            continue
-        }
-        if {$time >= $stop} {
-            break
-        }
-        set area [expr {$area + 0.5 * ($value + $previous) * ($time - $previous_time)}]
-        set previous_time $time
-        set previous $value
-    }
-    set last [value_at $times $values $stop]
-    set area [expr {$area + 0.5 * ($last + $previous) * ($stop - $previous_time)}]
-    return [expr {$area / ($stop - $start)}]
-}
-
 # the entry of a dict {label value ...} of largest magnitude, as {label value}
 proc measure::worst {labelled} {
     if {[dict size $labelled] == 0} {

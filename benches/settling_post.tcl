@@ -17,6 +17,16 @@ proc settling_report {path} {
         error "settling: no track edge after the first one"
     }
 
+    # bottom-to-top voltage of each bit
+    set differences {}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        set difference {}
+        foreach b [measure::column $table bot$bit] t $top {
+            lappend difference [expr {$b - $t}]
+        }
+        lappend differences $difference
+    }
+
     set errors40 [dict create]
     set errors50 [dict create]
     set settle [dict create]
@@ -32,11 +42,7 @@ proc settling_report {path} {
             error "settling: the track that starts at $edge s has no long window after it"
         }
         for {set bit 0} {$bit < 10} {incr bit} {
-            set bottom [measure::column $table bot$bit]
-            set difference {}
-            foreach b $bottom t $top {
-                lappend difference [expr {$b - $t}]
-            }
+            set difference [lindex $differences $bit]
             set final [measure::value_at $time $difference $end]
             set label "edge [format %.1f [expr {$edge * 1e9}]] ns, bit $bit"
             dict set errors40 $label [expr {[measure::value_at $time $difference [expr {$edge + 40e-9}]] - $final}]

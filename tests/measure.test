@@ -57,17 +57,6 @@ test edges-direction {an unknown direction fails} -body {
     measure::edges {0 1} {0 1} 0.5 up
 } -returnCodes error -match glob -result {*rise or fall*}
 
-# mean
-test mean-ramp {mean of a ramp from 0 to 2 is 1} -body {
-    format %.6f [measure::mean [steps 0 2 0.1] [steps 0 2 0.1] 0 2]
-} -result 1.000000
-
-test mean-window {mean of a step over a window that halves it} -body {
-    set times [steps 0 4 0.01]
-    set values [lmap t $times {expr {$t < 2 ? 0.0 : 3.0}}]
-    expr {abs([measure::mean $times $values 1 3] - 1.5) < 0.01}
-} -result 1
-
 # worst, unequal values in both orders
 test worst-negative-last {the larger magnitude wins when negative and last} -body {
     measure::worst {a 1.0 b -3.0}
