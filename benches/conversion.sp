@@ -10,15 +10,7 @@ whole channel converting eight column levels with the controller in the loop
 
 vdd vdd 0 {vdd}
 
-* references through 50 Ohm
-vrefp_source refp_source 0 0.9
-rrefp refp_source vrefp 50
-vrefn_source refn_source 0 0.3
-rrefn refn_source vrefn 50
-vcm_source cm_source 0 0.6
-rcm cm_source vcm 50
-vr4_source r4_source 0 0.4
-rr4 r4_source vr4 50
+.include $ROOT/benches/references.spice
 
 * column through its 2 kOhm
 vcolumn column 0 pwl(0 0.16 325n 0.16 325.1n 0.20 525n 0.20 525.1n 0.24 725n 0.24 725.1n 0.28 925n 0.28 925.1n 0.32 1125n 0.32 1125.1n 0.36 1325n 0.36 1325.1n 0.40 1525n 0.40 1525.1n 0.44)

@@ -10,15 +10,7 @@ settling of the DAC side after a full-scale step at the track edge
 
 vdd vdd 0 {vdd}
 
-* references through 50 Ohm
-vrefp_source refp_source 0 0.9
-rrefp refp_source vrefp 50
-vrefn_source refn_source 0 0.3
-rrefn refn_source vrefn 50
-vcm_source cm_source 0 0.6
-rcm cm_source vcm 50
-vr4_source r4_source 0 0.4
-rr4 r4_source vr4 50
+.include $ROOT/benches/references.spice
 
 * column through its 2 kOhm
 vcolumn column 0 pwl(0 0.15 350n 0.15 350.1n 0.45 800n 0.45 800.1n 0.15)

@@ -10,15 +10,7 @@ loop gain of the driver at gain -2 with the DAC load, track and hold
 
 vdd vdd 0 {vdd}
 
-* references through 50 Ohm
-vrefp_source refp_source 0 0.9
-rrefp refp_source vrefp 50
-vrefn_source refn_source 0 0.3
-rrefn refn_source vrefn 50
-vcm_source cm_source 0 0.6
-rcm cm_source vcm 50
-vr4_source r4_source 0 0.4
-rr4 r4_source vr4 50
+.include $ROOT/benches/references.spice
 
 * column, 0.3 V gives 0.6 V at the output
 vcolumn column 0 0.3
