@@ -1,12 +1,13 @@
 CONFIG := signoff/atisar.toml
+PYTHON_EXE ?= python3
 CORNER ?= ss_1v14_m40
 LEAVES := bias ota tgate dac_switch comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := ron hold_leak openloop stability noise startup comparator settling conversion
+BENCHES := ron hold_leak openloop stability noise startup bias comparator settling conversion
 
-.PHONY: all netlists cosim typ corners mc test layout drc lvs pex model sndr datasheet clean
+.PHONY: all netlists cosim typ corners mc test layout rules drc lvs pex crossings loop_table model sndr datasheet clean
 
-all: netlists spice/cdac.spice cosim
+all: netlists spice/cdac.spice cosim build/driver_core.spice layout
 
 netlists: $(NETLISTS)
 
@@ -39,11 +40,50 @@ mc: all
 	signoff sim $(CONFIG) openloop --corner tt_1v20_27 --samples 30
 	signoff sim $(CONFIG) settling --corner tt_1v20_27 --samples 30
 
+# each block's shortest bench at the crossings of the specification's ranges, on the schematic
+CROSSINGS := ss_1v14_85 ff_1v14_85 ff_wcs_1v20_27 ss_bcs_1v20_27
+SHORT_BENCHES := bias openloop stability ron hold_leak comparator
+crossings: all
+	tclsh benches/crossings.tcl doc/crossings.rst \
+		$(foreach corner,$(CROSSINGS),$(SHORT_BENCHES:%=%:$(corner))) \
+		settling:ss_1v14_85 settling:ff_1v14_85
+
+loop_table: all
+	tclsh benches/crossings.tcl doc/loop_table.rst \
+		loop_table:tt_1v20_27 loop_table:ss_1v14_m40 loop_table:ff_1v26_85
+
 test:
 	tclsh tests/all.tcl
 
-layout drc lvs pex:
-	@echo "make $@: the driver core is not drawn yet" >&2; exit 1
+layout: build/layout/driver_core.gds
+
+build/layout/driver_core.gds: layout/driver_core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/driver_core.tcl < /dev/null
+	test -f $@
+
+# the core's schematic for LVS and sign-off: the leaves and the levels above them
+build/driver_core.spice: build/xschem/bias.spice build/xschem/ota.spice spice/driver_core.spice
+	{ echo "* driver_core, from the leaf netlists and spice/driver_core.spice"; cat $^; } > $@
+
+doc/driver_core_layout.png: build/layout/driver_core.gds layout/png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/png.py
+
+# the project's own measurement of LU.b and the wide-metal spacing, which fails on a missed rule
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/layout/driver_core.gds driver_core > build/layout/rules.txt
+	cat build/layout/rules.txt
+	awk '/^lu_b_worst_um / {lu = $$3} /^wide_space_margin_um / {margin = $$3} \
+		END {if (lu == "" || margin == "" || lu > 20 || margin < 0) exit 1}' build/layout/rules.txt
+
+drc: layout
+	signoff run signoff/driver_core.toml --only drc
+
+lvs: layout build/driver_core.spice
+	signoff run signoff/driver_core.toml --only lvs
+
+pex: layout build/driver_core.spice
+	signoff run signoff/driver_core.toml --only pex
 
 model sndr:
 	@echo "make $@: the behavioural model is not built yet" >&2; exit 1

@@ -1,7 +1,9 @@
-whole channel converting eight column levels with the controller in the loop
+whole channel converting eight column levels with the controller in the loop, at its own gain code
 
-* One dummy conversion, then eight at 0.16 to 0.44 V in 0.04 V steps. The column moves in the middle
-* of the conversion before its own, so the driver has the rest of that conversion and the track window.
+* The gain code is found first, from operating points at the first and last column levels for each of
+* the eight codes: the largest gain not above 2.0 keeps the span inside the DAC's 0.3 to 0.9 V.
+* One dummy conversion follows, then one at each level. The column moves in the middle of the
+* conversion before its own, so the driver has the rest of that conversion and the track window.
 
 .include $ROOT/spice/driver_core.spice
 .include $ROOT/spice/cdac.spice
@@ -11,12 +13,23 @@ whole channel converting eight column levels with the controller in the loop
 vdd vdd 0 {vdd}
 
 .include $ROOT/benches/references.spice
+.include $ROOT/benches/conversion_levels.spice
 
 * column through its 2 kOhm
-vcolumn column 0 pwl(0 0.16 325n 0.16 325.1n 0.20 525n 0.20 525.1n 0.24 725n 0.24 725.1n 0.28 925n 0.28 925.1n 0.32 1125n 0.32 1125.1n 0.36 1325n 0.36 1325.1n 0.40 1525n 0.40 1525.1n 0.44)
+.param level_step={(level_last - level_first) / 7}
+vcolumn column 0 pwl(0 {level_first} 325n {level_first}
++ 325.1n {level_first + level_step} 525n {level_first + level_step}
++ 525.1n {level_first + 2 * level_step} 725n {level_first + 2 * level_step}
++ 725.1n {level_first + 3 * level_step} 925n {level_first + 3 * level_step}
++ 925.1n {level_first + 4 * level_step} 1125n {level_first + 4 * level_step}
++ 1125.1n {level_first + 5 * level_step} 1325n {level_first + 5 * level_step}
++ 1325.1n {level_first + 6 * level_step} 1525n {level_first + 6 * level_step}
++ 1525.1n {level_last})
 rcolumn column col 2k
+.csparam level_first={level_first}
+.csparam level_last={level_last}
 
-* nominal gain code 4
+* gain code, set by the search
 vgain2 gain2 0 {vdd}
 vgain1 gain1 0 0
 vgain0 gain0 0 0
@@ -32,9 +45,86 @@ xlogic vdd 0 clk rst_n comp track sample clkc b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 xchannel vdd 0 col vr4 vcm vrefp vrefn gain2 gain1 gain0 track sample clkc
 + b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 comp channel
 
+* At DC the controller's outputs are low, so the DAC holds and its top plate floats with a level set by
+* leakage alone. 1 TOhm from every node gives it a level for the search's operating points, and the
+* transient starts with the top plate at vcm and the comparator's latch low.
+.option rshunt=1e12
+.nodeset v(xchannel.pbias)=0.69 v(xchannel.xdriver.xbias.nbias)=0.37
+.ic v(xchannel.top)=0.6 v(xchannel.xcomparator.q)=0 v(xchannel.xcomparator.qb)={vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
+
+* gain search
+let supply = @vdd[dc]
+let gains = vector(8)
+let outputs = vector(2)
+let bit2 = 0
+let bit1 = 0
+let bit0 = 0
+let line2 = 0
+let line1 = 0
+let line0 = 0
+let code = 0
+while code lt 8
+  let bit2 = floor(code / 4)
+  let bit1 = floor(code / 2) - 2 * bit2
+  let bit0 = code - 2 * floor(code / 2)
+  let line2 = supply * bit2
+  let line1 = supply * bit1
+  let line0 = supply * bit0
+  alter vgain2 dc = line2
+  alter vgain1 dc = line1
+  alter vgain0 dc = line0
+  alter vcolumn dc = level_first
+  op
+  let outputs[0] = v(xchannel.out)
+  alter vcolumn dc = level_last
+  op
+  let outputs[1] = v(xchannel.out)
+  let gains[code] = (outputs[0] - outputs[1]) / (level_last - level_first)
+  let code = code + 1
+end
+echo gains by code: $&gains
+
+* largest gain not above 2.0, or the lowest gain if every code is above
+let gain_code = 0
+let found = 0
+let code = 0
+while code lt 8
+  if gains[code] le 2.0
+    if found eq 0
+      let gain_code = code
+      let found = 1
+    end
+    if gains[code] gt gains[gain_code]
+      let gain_code = code
+    end
+  else
+    if found eq 0
+      if gains[code] lt gains[gain_code]
+        let gain_code = code
+      end
+    end
+  end
+  let code = code + 1
+end
+let trim_gain = gains[gain_code]
+echo "gain_code = $&gain_code"
+echo "trim_gain = $&trim_gain"
+
+let bit2 = floor(gain_code / 4)
+let bit1 = floor(gain_code / 2) - 2 * bit2
+let bit0 = gain_code - 2 * floor(gain_code / 2)
+let line2 = supply * bit2
+let line1 = supply * bit1
+let line0 = supply * bit0
+alter vgain2 dc = line2
+alter vgain1 dc = line1
+alter vgain0 dc = line0
+alter vcolumn dc = level_first
+
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)
 tran 0.5n 1830n
 meas tran supply_average avg i(vdd) from=225n to=1825n

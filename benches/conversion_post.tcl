@@ -9,6 +9,29 @@ proc ideal_code {level} {
     return [expr {1024.0 * ($dac - 0.3) / 0.6}]
 }
 
+# the eight column levels, first to last in seven equal steps, from the file that the deck includes
+proc conversion_levels {path} {
+    if {![file readable $path]} {
+        error "conversion: no level file at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set ends {}
+    foreach name {level_first level_last} {
+        if {![regexp "\\m$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+            error "conversion: $path gives no number for $name"
+        }
+        lappend ends $value
+    }
+    lassign $ends first last
+    set levels {}
+    for {set index 0} {$index < 8} {incr index} {
+        lappend levels [expr {$first + $index * ($last - $first) / 7.0}]
+    }
+    return $levels
+}
+
 proc conversion_report {path levels} {
     set table [measure::read_table $path]
     set time [measure::column $table time]
@@ -41,13 +64,15 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "conversion_post: SIGNOFF_DIR is not set"
         exit 1
     }
-    set levels {0.16 0.20 0.24 0.28 0.32 0.36 0.40 0.44}
-    if {[catch {conversion_report [file join $::env(SIGNOFF_DIR) conversion.txt] $levels} report]} {
+    if {[catch {
+        set levels [conversion_levels [file join [file dirname [info script]] conversion_levels.spice]]
+        conversion_report [file join $::env(SIGNOFF_DIR) conversion.txt] $levels
+    } report]} {
         puts stderr $report
         exit 1
     }
     foreach level $levels code [dict get $report codes] error [dict get $report errors] {
-        set name code_[string map {. v} [format %.2f $level]]
+        set name code_[string map {. v} [format %.3f $level]]
         puts "$name = $code"
         puts "error_[string range $name 5 end]_lsb = [format %.2f $error]"
     }

@@ -1,4 +1,4 @@
-* references as the plan's bench supplies them, each through 50 Ohm:
+* references, each through 50 Ohm
 * vrefp 0.9 V and vrefn 0.3 V span the DAC, vcm 0.6 V holds the top plate, vr4 0.4 V is the driver's
 * reference.
 vrefp_source refp_source 0 0.9

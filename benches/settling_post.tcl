@@ -1,4 +1,5 @@
-# Settling of the DAC side after each track edge but the first, from settling.txt of the deck.
+# Settling of the DAC side after each rising track edge, from settling.txt of the deck. The record
+# starts in track, and that first window is not an edge, so it is never measured.
 # The error of bit k is its bottom-to-top voltage against the value at the end of that long track.
 
 source [file join [file dirname [info script]] measure.tcl]
@@ -11,10 +12,10 @@ proc settling_report {path} {
     set top [measure::column $table top]
     set half [expr {0.5 * [tcl::mathfunc::max {*}$track]}]
 
-    set track_edges [lrange [measure::edges $time $track $half rise] 1 end]
+    set track_edges [measure::edges $time $track $half rise]
     set sample_edges [measure::edges $time $sample $half fall]
     if {[llength $track_edges] == 0} {
-        error "settling: no track edge after the first one"
+        error "settling: no rising track edge"
     }
 
     # bottom-to-top voltage of each bit

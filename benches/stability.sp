@@ -1,7 +1,7 @@
 loop gain of the driver at gain -2 with the DAC load, track and hold
 
-* The loop is cut at the amplifier's output, between the ota and the node that drives the string and
-* the DAC. A voltage run and a current run give Tv and Ti, and the loop gain follows as
+* The loop is cut between out, which carries the ota and the DAC, and sense, the top of the string.
+* A voltage run and a current run give Tv and Ti, and the loop gain follows as
 * T = (Tv Ti - 1) / (Tv + Ti + 2), which holds whatever the impedances on either side of the cut.
 * Tracking is run with the output at 0.3, 0.6 and 0.9 V and the lowest margin is the figure.
 
@@ -20,11 +20,9 @@ vgain2 gain2 0 {vdd}
 vgain1 gain1 0 0
 vgain0 gain0 0 0
 
-* driver core with the probe at the ota output
-xbias vdd 0 pbias bias
-xota vdd 0 vr4 inn amp pbias ota
-xnetwork vdd 0 col out inn gain2 gain1 gain0 driver_network
-vprobe out amp dc 0 ac 1
+* driver core with the probe between out and sense
+xdriver vdd 0 col vr4 out sense pbias gain2 gain1 gain0 driver_core
+vprobe out sense dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
 * DAC, tracking unless the switches are opened
@@ -34,6 +32,11 @@ vmsb msb 0 {vdd}
 xdac vdd 0 out vrefp vrefn vcm top track sample msb 0 0 0 0 0 0 0 0 0 cdac
 cwire_out out 0 20f
 cwire_top top 0 10f
+
+* The top plate floats in hold, so its DC level is set by leakage alone and the operating point does
+* not converge. 1 TOhm from every node gives it a level and is open at every frequency of interest.
+.option rshunt=1e12
+.nodeset v(pbias)=0.69 v(xdriver.xbias.nbias)=0.37
 
 .control
 let margins = vector(4)
@@ -61,14 +64,14 @@ while run < 4
   alter vprobe acmag = 1
   alter iprobe acmag = 0
   ac dec 40 1k 10g
-  let tv = -v(amp) / v(out)
+  let tv = -v(out) / v(sense)
   set voltage_plot = $curplot
 
   * current injection
   alter vprobe acmag = 0
   alter iprobe acmag = 1
   ac dec 40 1k 10g
-  let ti = i(vprobe) / (1 - i(vprobe))
+  let ti = (1 - i(vprobe)) / i(vprobe)
   let tvv = {$voltage_plot}.tv
   let loop = (tvv * ti - 1) / (tvv + ti + 2)
   let loop_db = db(loop)

@@ -25,9 +25,7 @@ vgain1 gain1 0 0
 vgain0 gain0 0 0
 
 * driver core with a copy of the bias unit
-xbias vdd 0 pbias bias
-xota vdd 0 vr4 inn out pbias ota
-xnetwork vdd 0 col out inn gain2 gain1 gain0 driver_network
+xdriver vdd 0 col vr4 out out pbias gain2 gain1 gain0 driver_core
 xcopy copy pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2 m=1
 vprobe copy copy_return 0
 vdrain vdd copy_return 0.5
@@ -37,12 +35,13 @@ vdrain vdd copy_return 0.5
 xload out 0 cap_cmim w=37.8e-6 l=37.8e-6 m=1
 cwire_out out 0 20f
 
-.ic v(pbias)={vdd * held} v(xota.pbf)={vdd * held} v(xbias.nbias)=0 v(xbias.sense)={vdd * held}
+.ic v(pbias)={vdd * held} v(xdriver.xbias.pbeta)={vdd * held} v(xdriver.xota.pbias_filtered)={vdd * held}
++ v(xdriver.xota.source_gate)={vdd * held} v(xdriver.xbias.nbias)=0 v(xdriver.xbias.start_gate)={vdd * held}
 
 .control
 let ready = vector(3)
 let final = 0
-let startup_device_na = 0
+let startup_gate_mv = 0
 let missing = 0
 
 * runs: 1 us ramp (which gives the final current), supply held, 1 ms ramp
@@ -70,7 +69,6 @@ while run lt 3
     let start = 0.9m
   end
   reset
-  save all @n.xbias.xm7.nsg13_lv_nmos[ids]
   tran $step $stop uic
   let copy = 0
   let copy = i(vprobe)
@@ -99,9 +97,10 @@ while run lt 3
     let ready[run] = 0
   end
 
+  * the start-up device's gate, which must sit near ground once the bias runs
   if run eq 1
-    let startup_current = @n.xbias.xm7.nsg13_lv_nmos[ids]
-    let startup_device_na = startup_current[length(startup_current) - 1] * 1e9
+    let startup_gate = v(xdriver.xbias.start_gate)
+    let startup_gate_mv = startup_gate[length(startup_gate) - 1] * 1e3
   end
   let run = run + 1
 end
@@ -126,7 +125,7 @@ else
   echo "ramp_1us_us = $&ramp_1us_us"
   echo "ramp_1ms_us = $&ramp_1ms_us"
   echo "bias_ua = $&bias_ua"
-  echo "startup_device_na = $&startup_device_na"
+  echo "startup_gate_mv = $&startup_gate_mv"
 end
 .endc
 .end

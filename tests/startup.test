@@ -4,7 +4,6 @@ set here [file dirname [file normalize [info script]]]
 
 # the start-up bench's own measurement, run on a copied current with known ready times
 proc known_startup {follow {probe 1}} {
-    global env
     set handle [open [file join $::here cases known_startup.sp]]
     set circuit [read $handle]
     close $handle
@@ -12,18 +11,13 @@ proc known_startup {follow {probe 1}} {
     set bench [read $handle]
     close $handle
     set control [string range $bench [string first "\n.control" $bench] end]
-    set circuit [string map [list {$PDK_ROOT} $env(PDK_ROOT) {follow=1} "follow=$follow"] $circuit]
+    set circuit [string map [list {follow=1} "follow=$follow"] $circuit]
     if {!$probe} {
         regsub -line {^vprobe .*$} $circuit {rprobe copy 0 1k} circuit
     }
 
     set folder [file join [temporaryDirectory] startup[incr ::deck_count]]
     file mkdir $folder
-    set handle [open [file join $folder .spiceinit] w]
-    foreach library [lsort [glob $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi]] {
-        puts $handle "osdi $library"
-    }
-    close $handle
     set handle [open [file join $folder deck.sp] w]
     puts $handle $circuit$control
     close $handle
@@ -52,6 +46,10 @@ test startup-follows-supply {each run from the supply at 90 percent, the 1 ms ra
         [near [dict get $figures ready_us] 50.5 0.5] \
         [near [dict get $figures bias_ua] 10.0 0.01]
 } -result {1 1 1 1 1}
+
+test startup-gate {the start-up gate is read from the bias at the end of the held run, in mV} -body {
+    near [dict get [known_startup 1] startup_gate_mv] 1.1988 0.001
+} -result 1
 
 test startup-held-worst {a current that ignores the supply: the held run is the worst, the 1 ms ramp reads 0} -body {
     set figures [known_startup 0]

@@ -2,9 +2,9 @@ known start-up record for the start-up measurement
 
 * The copied current is 10 uA times v(lag) / 1.2 V, and lag follows the supply through 500 Ohm and
 * 1 nF (tau 0.5 us), so every run's ready time is known. With follow=0 lag follows a fixed 1.2 V
-* instead. The stub holds a device named as the bias's start-up device, so the bench's probe finds it.
+* instead. The stub holds a node named as the bias's start-up gate, 1 kOhm under 1 MOhm from the
+* supply, so the bench's probe finds it at 1.199 mV.
 
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .param vdd=1.2 follow=1
 .param ramp=1u held=1
 vdd vdd 0 pwl(0 {vdd * held} {ramp} {vdd})
@@ -15,7 +15,11 @@ clag lag 0 1n
 bcopy 0 copy i = 1e-5 * v(lag) / 1.2
 vprobe copy 0 0
 
-.subckt stub d
-xm7 d d 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+.subckt stub_bias vdd
+rpull vdd start_gate 1meg
+rgate start_gate 0 1k
 .ends
-xbias vdd stub
+.subckt stub_core vdd
+xbias vdd stub_bias
+.ends
+xdriver vdd stub_core

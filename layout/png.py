@@ -1,0 +1,8 @@
+# klayout -zz -rd gds=GDS -rd png=PNG -r layout/png.py
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 800, 1000)
