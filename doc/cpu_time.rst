@@ -2,9 +2,11 @@ Simulation time
 ===============
 
 The conversion deck runs the whole channel with the controller in the loop for one dummy and eight
-conversions (1.83 us). Its CPU time sets how much of the CI budget the corners and any mismatch run
-can take. Times below are one ngspice thread each, with two to four other simulations running on the
-same 8-core machine, from ``signoff sim signoff/atisar.toml BENCH --corner CORNER`` on the schematic.
+conversions (1.83 us), after a search of eight gain codes by operating points. Its CPU time sets how
+much of the CI budget the corners and the mismatch run can take. Times below are one ngspice thread
+each on the 8-core machine, with the extracted driver core in the channel, from the whole
+``signoff run signoff/atisar.toml`` of the README's results, while seven or more other simulations
+ran beside each.
 
 .. list-table::
    :header-rows: 1
@@ -14,16 +16,18 @@ same 8-core machine, from ``signoff sim signoff/atisar.toml BENCH --corner CORNE
      - ss_1v14_m40
      - ff_1v26_85
    * - conversion, one run
-     - 9.3 min
-     - 10.1 min
-     - 8.5 min
+     - 18.8 min
+     - 19.9 min
+     - 18.3 min
    * - settling, one run (1.11 us)
-     - 2.1 min
+     - about 4.5 min
      -
      -
 
-The settling figure is the mean of 31 runs (the typical corner and 30 mismatch samples), which took
-65.5 CPU minutes together. A mismatch run of the conversion deck would cost about 9 CPU minutes a
-sample, so 30 samples need about 35 minutes of the 8 cores on their own, more than the CI budget
-allows beside the other benches. The settling deck's mismatch run (about 8 minutes of the 8 cores)
-fits.
+The extracted core made the conversion about twice as slow as the schematic core (9 to 10 minutes
+in the first cut). The settling mismatch row runs 30 samples of about 4.5 minutes, eight at a time,
+so it takes about 20 minutes of the 8 cores, and the three conversions run beside it: the
+conversion bench is listed first in the configuration so that it starts early. The whole sign-off
+run took 47 minutes with the crossings runs sharing the machine, against the 30 minutes that CI
+aims at. A mismatch run of the conversion deck would cost about 19 CPU minutes a sample and is not
+made.

@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design work by reviewers who worked concrete cases through
-it by hand, and a second reading of the plan added three cases (R1 to R3). Every case below held for
-the plan, and the plan or the design was changed for it. The last column names the run that covers the
-case. Runs are ``signoff sim signoff/atisar.toml BENCH --corner CORNER`` unless stated, and a run that
-is not yet in place says so.
+The architecture of the channel was reviewed before design work by reviewers who worked concrete
+cases through it by hand, and a second reading added three cases (R1 to R3). Every case below held
+for the architecture, and the architecture or the design was changed for it. The last column names
+the run that covers the case. Runs are ``signoff sim signoff/atisar.toml BENCH --corner CORNER``
+unless stated, and a run that is not yet in place says so.
 
 .. list-table::
    :header-rows: 1
@@ -22,24 +22,23 @@ is not yet in place says so.
      - serious
      - 3-bit gain trim of Rf at its virtual-ground end, found by a trim search in the conversion and
        model decks. The 2 kOhm stays a fixed resistor in every bench.
-     - conversion at every corner. The trim search is not in place yet, so the conversion bench runs
-       at the nominal code.
+     - conversion at every corner, which finds its code in the same deck (4, 1 and 6 at tt, ss and ff)
+       and converts 0.155 to 0.445 V without a clipped code.
    * - DR2
      - Slewing charges Cc as well as the load. At ss with 300 uA in the second stage the rising
        full-scale step takes 45 to 62 ns against 50 ns.
      - serious
      - 400 uA second-stage source, slew budgeted with (I7 - I_Rf)/(C_L + Cc), mid-scale pattern on
        the DAC in cycle 15.
-     - settling at ss_1v14_m40, both directions. The first cut misses there (0.735 mV, listed in
-       the pending list).
+     - settling at ss_1v14_m40, both directions. It misses there on the falling step (0.715 mV,
+       listed in the pending list).
    * - DR3
      - At ff_1v26_85 the bias current is 1.6 times typical while gm rises 1.1 times, so the first
        stage loses 3 dB and a 47 + 21 dB split gives 64 dB.
      - serious
      - Gain split sized at the hot corner, 72 dB at typical. The first stage is telescopic, because
        the lv NMOS mirror alone gives too little gain.
-     - openloop at ff_1v26_85. The first cut misses there (57.3 dB, listed in the pending list),
-       because the cascode stack loses headroom.
+     - openloop at ff_1v26_85, 67.3 dB after the headroom fix of DR11.
    * - DR4
      - A minimum-length transmission gate at 0.6 V, ss, 1.14 V and -40 C sits at or below threshold,
        and three switches in series would need about 0.55 pF a side.
@@ -60,8 +59,8 @@ is not yet in place says so.
        reaches the output at 0.28 to 0.39 mV.
      - serious
      - RC filter on the second stage's bias inside the op-amp.
-     - noise at every corner. The first cut misses at ff_1v26_85 (0.268 mV, listed in the pending
-       list).
+     - noise at every corner, 0.249 mV at ff_1v26_85. The filtered bias line of DR12 filters the
+       op-amp's other sources as well.
    * - DR7
      - A start-up bench that only ramps the supply from 0 V can pass with no start-up device.
      - serious
@@ -72,9 +71,9 @@ is not yet in place says so.
      - omega2 = gm6/(C_E + C_L) is 16 % high against the full expression, so Rz = 1/gm6 gives about
        56 degrees.
      - minor
-     - Rz between 1 and 1.5 kOhm, for a left-half-plane zero near 1.2e9 rad/s. The first cut uses
-       0.85 kOhm with a Cc of 1.65 pF, which the noise row sets above the rule's 0.7 pF, and has 70 to
-       85 degrees at the three corners.
+     - Rz between 1 and 1.5 kOhm, for a left-half-plane zero near 1.2e9 rad/s. Rz is 1.4 kOhm with a
+       Cc of 2.0 pF, which the noise row sets above the rule's 0.9 pF, and the margin is 68 to 95
+       degrees at the three corners.
      - stability at every corner.
    * - R1
      - The mid-scale pattern in cycle 15 leaves the top plate floating with the charge of the last
@@ -104,3 +103,76 @@ is not yet in place says so.
      - serious
      - The stability bench runs at 0.3, 0.6 and 0.9 V output, and the lowest margin is the figure.
      - stability at every corner.
+
+Corner closure and the drawn core
+---------------------------------
+
+A second review read the landed first cut with its measured figures and worked cases by hand. Its
+cases continue the numbering above. DR14 concerns the behavioural model and is covered there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - DR9
+     - Cc at the rule's value (about 0.7 pF) fails the noise row, because the input pair's
+       integrated noise goes as the noise gain times kT/Cc whatever its bias. 0.317 mV was
+       measured at 0.8 pF and tt_1v20_27.
+     - serious
+     - Cc is set by noise (2.0 pF) and the rule gives the least Cc for 60 degrees (0.9 pF). The slow corner's
+       speed comes from the bias (DR10) and the bias line (DR12), and the noise was lowered at the
+       trim tree and the pbias filter. The driver description tabulates the rule's quantities per
+       corner.
+     - stability, settling and noise at every corner, and loop_table in the crossings runs.
+   * - DR10
+     - The beta multiplier's unit current goes as 1/(mu R^2), 0.73 times typical at ss_1v14_m40 and
+       1.34 times at ff_1v26_85, the wrong way round for both settling and noise.
+     - serious
+     - A CTAT share (Vgs of a weak-inversion NMOS across rppd) summed with the PTAT unit. The unit
+       is 1.12 times typical at ss_1v14_m40 and 0.90 times at ff_1v26_85. The project's own row
+       bias_spread holds it within 15 percent.
+     - bias and startup at every corner.
+   * - DR11
+     - At ff_1v26_85 the four devices under the tail need more than the 0.78 V the tail sits at,
+       so the NMOS cascode and mirror leave saturation and the gain falls to 57 dB.
+     - serious
+     - Wider and longer NMOS cascodes, a wider mirror with its replica resized, M6 narrower so that
+       out1 rises when hot, and vpc raised. Vds - Vdsat per device is in the headroom note.
+     - openloop at every corner and at ff with 1.14 V in the crossings runs.
+   * - DR12
+     - A full-scale step leaves a tail that decays over 30 to 120 ns, because the output's swing
+       kicks the bias line through M7's gate-drain capacitance.
+     - serious
+     - The op-amp's sources hang on a filtered line (20 kOhm into a MOS capacitor, about 200 ns),
+       and M7's gate is tied to it through 1 kOhm.
+     - settling at every corner, both directions. The tail at tt_1v20_27 fell from 0.22 to 0.02 mV
+       on the schematic (the bias-line note).
+   * - DR13
+     - Once the core is drawn, a bench that wires bias, ota and the string itself, or reads a device
+       current by its schematic name, no longer simulates the extraction, and a fault in the
+       schematic alone no longer reaches it.
+     - serious
+     - Every bench instances driver_core. The core brings the top of the string and Cf out as sense,
+       which the channel ties to out. stability cuts the loop between out and sense, openloop reads
+       the probed inverting input in closed loop, startup reads node voltages and a copy of the
+       pbias port. The start-up fault patches the schematic and the layout script together.
+     - startup and its planted fault, stability and openloop at tt_1v20_27 before and after the
+       move (figures unchanged but for the closed-loop gain, which now loads out with Rf to the
+       virtual ground as in use).
+   * - DR15
+     - With a flat bias, slow and hot at 1.14 V becomes the slowest settling case, and the tail
+       source's headroom is tightest at ss, 1.14 V and -40 C.
+     - minor
+     - Both are crossings.
+     - the crossings runs.
+   * - DR16
+     - A swapped pair of fingers passes DRC and LVS and moves no figure with capacitance-only
+       extraction.
+     - minor
+     - The planted layout fault is a missing via in the string.
+     - lvs of driver_core with its planted fault.

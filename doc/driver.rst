@@ -3,9 +3,9 @@ Driver
 
 The driver is an inverting amplifier with a gain of -2 about vr4 (0.4 V). It takes the column
 through the column's own 2 kOhm and drives the DAC's bottom plates through the track switches. It is
-a two-stage Miller op-amp (``ota``) biased by a beta multiplier (``bias``), closed by a continuous
-rppd string that carries the gain trim (``driver_network``). ``driver_core`` in
-``spice/driver_core.spice`` joins the three.
+a two-stage Miller op-amp (``ota``) biased by a beta multiplier with a CTAT share (``bias``), closed
+by a continuous rppd string that carries the gain trim (``driver_network``). ``driver_core`` in
+``spice/driver_core.spice`` joins the three, and is the drawn block (layout/driver_core.tcl).
 
 Ports
 -----
@@ -28,187 +28,193 @@ Ports
      - 0.4 V reference, the non-inverting input
    * - out
      - out
-     - to the track switches and the string
+     - the op-amp's output, to the track switches
+   * - sense
+     - in
+     - top of the feedback string and of Cf, tied to out at the DAC by the level above
+   * - pbias
+     - out
+     - the bias unit's gate line, for monitoring (a PMOS of 8 um by 1 um on it carries the unit)
    * - gain2, gain1, gain0
      - in
-     - gain trim code, logic levels, code 4 nominal
+     - gain trim code, logic levels
 
 Amplifier
 ---------
 
-The first stage is a PMOS pair (M1, M2, 96 um by 0.5 um, 100 uA each) with PMOS cascodes (M8, M9)
-and a wide-swing NMOS cascode mirror (M10, M11 over M3, M4). The lv NMOS devices have an intrinsic
-gain of only 20 to 45 at 0.2 to 0.35 V of Vds, even 8 um long, so a plain mirror cannot serve as the
-load. With the cascodes the first stage gives 50 dB at the typical corner.
+The first stage is a PMOS pair (M1, M2, 96 um by 0.5 um, 100 uA each, weak inversion) with PMOS
+cascodes (M8, M9) and a wide-swing NMOS cascode mirror (M10, M11 over M3, M4). The lv NMOS devices
+have an intrinsic gain of only 20 to 45 at 0.2 to 0.35 V of Vds, so a plain mirror cannot serve as
+the load. The second stage is M6 with the source M7 (400 uA).
 
-The PMOS cascode gate vpc is one bias unit into 13 kOhm of rppd (0.13 V at the typical corner). The
-cascode wells sit on the tail, as do the pair's, so the input devices keep about 0.2 V of Vsd. The
-NMOS cascode gate vnc comes from a replica stack (M13 over M14) in which the lower device runs in
-triode, so M3 and M4 sit just above their saturation voltage. M3 and M4 run in strong inversion
-(2 um long) to keep the mirror's share of the noise small.
+The stack under the tail is the tight spot. The tail sits at vr4 plus the pair's Vsg, 0.78 V at
+ff_1v26_85, and the four devices under it need about 0.17 V each at 85 C. The NMOS cascodes are
+wide and 1 um long, the mirror is 40 um by 2 um, a replica (M13 over the triode device M14) holds
+the mirror just above its Vdsat, M6 is narrow enough that out1 (its Vgs) sits above the NMOS stack
+when hot, and vpc (one unit into 19 kOhm) keeps M9 saturated above out1. The headroom note gives
+Vds - Vdsat per device.
 
-The second stage is M6 (gm 3.7 mS) with the source M7 (400 uA). M7's gate takes pbias through
-2.2 kOhm and 1.4 pF to vdd. A slower filter (52 kOhm) lowered the noise by less than 1 percent and
-left a settling tail, because the output's swing couples into that node through M7's Cgd.
+The op-amp's sources (M5, M12, M15) hang on pbias_filtered, which 20 kOhm (R4) and a MOS capacitor
+(M16, about 6 pF) take from pbias, and M7's gate hangs on it through 0.6 kOhm with 3 pF to vdd.
+The output's swing kicks M7's gate through its gate-drain capacitance, and the loop suppresses a
+bias error that decays over some tens of ns poorly. The filtered line spreads the kick over about
+200 ns, which the loop holds, and filters the bias core's noise.
 
-The compensation follows the rule for a two-stage op-amp used at a closed-loop gain A0 (Frequency
-Compensation, AMPAD lecture notes, section "Choosing the value of Cc based on closed-loop gain",
-case (i)): Cc = 1.73 gm1/(A0 omega2) for 60 degrees, with omega2 = gm6/(C_E + C_L). A0 is the noise
-gain in use, 3 for an inverting gain of -2, and C_L is the load in track (the DAC, its switches, Cf
-and the wiring, about 3 pF). With the operating point below (gm1 1.34 mS, gm6 3.74 mS, C_E about
-0.4 pF) omega2 is near 1.1e9 rad/s and the rule gives about 0.7 pF. A Cc sized for unity gain
-would be three times larger. The first cut carries 1.65 pF, between the two, because the first stage's
-noise goes as kT/Cc and the driver noise row binds. The noise and stability benches at tt_1v20_27,
-run on a copy of the schematic with Cc at 0.8 pF (23 um square), gave 0.317 mV of noise against the
-0.25 mV row, and 55 degrees at 0.9 V output with a crossover of 70 MHz. With Rz the margin is then 78 degrees at the
-typical corner, well above the 60 degrees that the rule aims at, and the crossover is 38 MHz. Moving
-Cc toward the rule's value buys bandwidth for the slow corner's settling only if the noise is
-lowered elsewhere, which is the main trade of the corner work.
+Compensation
+------------
 
-Cc is 1.65 pF (cap_cmim, 33 um square) and Rz is 0.85 kOhm (rppd). Rz sits below the 1 to 1.5 kOhm
-of the plan because the margin is already near 80 degrees and a larger Rz raised the integrated
-noise. Cf (0.3 pF across the string) cancels the input pair's pole against the source resistance and
-narrows the noise bandwidth.
+The rule for a two-stage op-amp used at a closed-loop gain A0 (Frequency Compensation, AMPAD
+lecture notes, section "Choosing the value of Cc based on closed-loop gain", case (i)) gives
+Cc = 1.73 gm1/(A0 omega2) for 60 degrees, with omega2 = gm6/(C_E + C_L) (H. Aboushady, Stability
+and Frequency Compensation, "Pole Splitting"). A0 is the noise gain in use, 3 for an inverting gain
+of -2. The rule gives the least Cc for 60 degrees. The input pair's integrated noise goes as the
+noise gain times kT/Cc whatever its bias, so the noise row sets Cc above it: 2.0 pF (cap_cmim,
+36.5 um square). Rz (1.4 kOhm of rppd) puts a left-half-plane zero under the second pole and holds
+the margin at 0.9 V output when hot. Cf (0.3 pF across the string) cancels the input pair's pole
+against the source resistance.
 
-Bias
-----
-
-The beta multiplier sets a 10 uA unit at the typical corner with 6.8 kOhm of rppd and a ratio of 4.
-Both NMOS devices carry long-channel cascodes (M8, M9, 5 um long). The reverse short-channel effect
-puts their threshold near 0.2 V, so the mirror drains sit about 0.25 V up and follow each other,
-and the unit current moves by 2 to 3 percent over the top 10 percent of the supply. Without them it
-moved by 6 to 9 percent, which fails the start-up row on a 1 ms ramp.
-
-The start-up device M7 pulls pbias into nbias while the sense node is high. A weak PMOS (0.6 uA)
-holds sense high until nbias rises, and M6 then pulls sense to ground, so M7 carries femtoamperes
-once running.
-
-Gain trim
----------
-
-The string runs from out to col: 5.8 kOhm, seven 50 Ohm steps, and 0.85 kOhm. The amplifier's inverting
-input selects one of the eight taps through a three-level tree of NMOS switches (8 um, 0.13 um). No
-DC current flows in the tree, so its on-resistance does not enter the gain. Each code line drives an
-inverter pair inside the core.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - Gain, tt_1v20_27
-     - 1.806
-     - 1.850
-     - 1.896
-     - 1.943
-     - 1.992
-     - 2.043
-     - 2.095
-     - 2.150
-
-The gains were taken from a DC sweep of the column from 0.2 to 0.4 V at each code, with the
-schematic, outside the sign-off benches.
-
-Operating point
----------------
-
-At tt_1v20_27 with the output at 0.6 V, from an operating point of the schematic.
+The quantities of the rule at each corner come from ``make loop_table``, which runs
+benches/loop_table.sp on the schematic (doc/loop_table.rst): gm1 and gm6 at the operating point with
+0.6 V out, C_E summed from the device capacitances on out1, C_L as the admittance of a copy of the
+load in track at 1 MHz (string, Cf, DAC, switches and wiring), and the drawn Cc as a lone cap_cmim
+at the corner. Crossover and margin are the stability bench's on the extracted core, from the
+sign-off run that the README names.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Value
-   * - Supply current of the core
-     - 622 uA
-   * - Bias unit
-     - 9.7 uA
-   * - Tail, second stage
-     - 191 uA, 392 uA
-   * - gm1, gm6, gm of M3
-     - 1.34 mS, 3.74 mS, 0.80 mS
-   * - tail, out1, vpc, vnc
-     - 0.861 V, 0.423 V, 0.130 V, 0.646 V
+     - tt_1v20_27
+     - ss_1v14_m40
+     - ff_1v26_85
+   * - gm1, gm6
+     - 1.36 mS, 3.30 mS
+     - 1.61 mS, 4.13 mS
+     - 1.17 mS, 2.68 mS
+   * - C_E, C_L
+     - 0.13 pF, 3.59 pF
+     - 0.13 pF, 3.69 pF
+     - 0.13 pF, 3.41 pF
+   * - omega2
+     - 8.9e8 rad/s
+     - 10.8e8 rad/s
+     - 7.6e8 rad/s
+   * - Cc by the rule, drawn Cc
+     - 0.88 pF, 2.00 pF
+     - 0.86 pF, 2.20 pF
+     - 0.89 pF, 1.80 pF
+   * - Crossover, lowest margin in track
+     - 31.0 MHz, 81.0 deg
+     - 35.7 MHz, 94.6 deg
+     - 28.4 MHz, 67.6 deg
 
-Results
--------
 
-All figures are from the schematic with estimated wire loads, by ``signoff sim signoff/atisar.toml
-BENCH --corner CORNER``. Noise figures are .noise estimates.
+Bias
+----
+
+The beta multiplier (M1 to M4, R1 of 9.6 kOhm, ratio 4, long cascodes M8 and M9) sets a PTAT unit
+that goes as 1/(mu R^2) and rises with temperature. A copy of it biases MA, a wide, short NMOS in
+weak inversion, and the follower MB holds MA's gate where MA takes that current. The gate voltage
+(0.23 V at tt_1v20_27, falling 0.73 mV/K) across RC (13 kOhm) is a CTAT current, which MB's drain
+delivers to the output diode MO together with a copy of the PTAT branch. About 70 percent of MO's
+current is the CTAT share, so the unit falls slightly with temperature: the crossover is highest at
+the cold corner, where settling binds, and lowest at the hot corner, where noise binds. Both shares
+flow in rppd, so the resistor corner moves them alike. The MA loop has one operating point once the
+beta multiplier runs, so the start-up device (M7, held on by the weak M5 until nbias rises) serves
+both.
+
+The unit current, copied from pbias into 0.6 V by the bias bench on the extracted core, is
+10.04 uA at tt_1v20_27, 1.11 times that at ss_1v14_m40 and 0.90 times at ff_1v26_85. The crossings
+runs on the schematic show the resistor corner's reach: 0.79 times with fast MOS and wcs passives,
+1.33 times with slow MOS and bcs passives, at 1.2 V and 27 C.
+
+Gain trim
+---------
+
+The string runs from sense to col: Rf in six segments of about 0.98 kOhm, seven steps of 50 Ohm,
+and Rin of 0.85 kOhm. The op-amp's inverting input selects one of eight taps through a three-level
+tree of NMOS switches (16 um by 0.13 um). No DC current flows in the tree, so its on-resistance does
+not enter the gain. Each code line drives an inverter pair inside the core. The conversion bench
+finds the code at its own corner, the one with the largest gain not above 2.0, so the span of 0.155
+to 0.445 V lands inside the DAC's 0.3 to 0.9 V.
+
+Gain at each code and the code that the conversion bench chose, on the extracted core
+(``signoff sim signoff/atisar.toml conversion`` at each corner):
 
 .. list-table::
    :header-rows: 1
 
-   * - Row (bench)
-     - Limit
+   * - Code
      - tt_1v20_27
      - ss_1v14_m40
      - ff_1v26_85
-   * - dc_gain (openloop)
-     - at least 66 dB
-     - 72.9
-     - 76.6
-     - 57.3, missed
-   * - phase_margin (stability)
-     - at least 60 deg
-     - 78.4
-     - 84.9
-     - 70.5
-   * - phase_margin_hold (stability)
-     - at least 45 deg
-     - 90.4
-     - 97.6
-     - 82.7
-   * - driver_noise (noise)
-     - at most 0.25 mV
-     - 0.235
-     - 0.193
-     - 0.268, missed
-   * - startup (startup)
-     - at most 2 us
-     - 1.08
-     - 1.06
-     - 1.06
-   * - settling (settling)
-     - at most 0.29 mV
-     - 0.081
-     - 0.735, missed
-     - 0.086
-   * - settling_mismatch, worst of 30 (settling)
-     - at most 0.29 mV
-     - 0.166
-     - 2.24, missed
-     - 0.166
-   * - settling time (settling)
-     -
-     - 36.1 ns
-     - 56.6 ns
-     - 26.0 ns
+   * - 0
+     - 1.809
+     - 1.907
+     - 1.704
+   * - 1
+     - 1.853
+     - 1.955
+     - 1.745
+   * - 2
+     - 1.899
+     - 2.005
+     - 1.787
+   * - 3
+     - 1.947
+     - 2.057
+     - 1.830
+   * - 4
+     - 1.996
+     - 2.110
+     - 1.875
+   * - 5
+     - 2.047
+     - 2.165
+     - 1.921
+   * - 6
+     - 2.099
+     - 2.223
+     - 1.968
+   * - 7
+     - 2.153
+     - 2.282
+     - 2.018
+   * - Chosen
+     - 4
+     - 1
+     - 6
 
-The crossover at tt_1v20_27 is 38 MHz, and the lowest margin falls at 0.9 V output. With the start-up
-device's gate tied to vss (tests/faults/no_startup.patch), startup reads 1020 us at tt_1v20_27 and
-ss_1v14_m40.
+Corners and crossings
+---------------------
 
-Corners
--------
+The sign-off run judges every row with the extracted core at the three corners. Settling misses
+at two of them. At ff_1v26_85 the rising step overshoots by about 40 mV after slewing and rings
+(0.297 mV at 50 ns), and a larger Rz that settles faster pushes the noise over its row at the same
+corner (the hot-corner settling note). At ss_1v14_m40 the falling step keeps a tail of about
+0.3 mV that decays over tens of ns (0.715 mV at 50 ns), which the bench did not measure until its
+post script was mended (the settling-direction note). Both rows stand on the pending list.
 
-At ss_1v14_m40 the bias unit falls to 7.1 uA (0.73 times typical), so the second stage slews at
-about 0.7 times its typical rate and the crossover drops to 34 MHz with 85 degrees of margin. The
-full-scale step then settles in 57 ns against 50 ns.
+The crossings runs (``make crossings``, doc/crossings.rst) take each block's shortest bench on the
+schematic to slow and hot at 1.14 V, fast and hot at 1.14 V, and the passives against the
+transistors at 1.2 V and 27 C. Every block still works there, with three misses:
 
-At ff_1v26_85 the first stage's stack (input pair, PMOS cascode, NMOS cascode, mirror) needs about
-0.9 V between the tail and ground, and the tail sits at 0.82 V, so M9 and M11 leave saturation and
-the first stage falls to 35 dB. The same corner carries 1.3 times the typical bias current and 1.19
-times the typical kT, which puts the noise at 0.268 mV. Wider devices in the stack lower the
-saturation voltages at the cost of capacitance on out1 and of more mirror noise.
+- Settling at ss, 1.14 V and 85 C reads 1.32 mV at 50 ns (settled at 62 ns). The bias unit is 0.95
+  times typical and the crossover falls to 23 MHz, the lowest of any case, because slow devices and
+  the hot corner's lower unit current meet. This case is on the pending list.
+- The bias unit is 0.79 times typical with fast MOS and wcs passives and 1.33 times with slow MOS
+  and bcs passives, outside the 15 percent that the project's own row holds at the three corners,
+  because both shares of the unit go as the inverse of the rppd sheet resistance. This is on the
+  pending list.
+- The comparator's offset reaches 1.45 mV at ff, 1.14 V and 85 C, which the endpoint trim removes.
 
-The slow corner wants more bandwidth and the hot corner less, so the spread of the bias current
-between the two (0.73 to 1.34 times typical) is what leaves no common setting of Cc. A bias whose
-current moves less across process and temperature is the main lever for the corner work.
+The open-loop gain stays above 66 dB at every crossing (67.1 dB at ff, 1.14 V and 85 C), and the
+phase margin above 71 degrees.
+
+Mismatch
+--------
+
+``make mc`` runs the open-loop and settling benches over 30 fixed-seed samples at tt_1v20_27 on the
+extracted core. The input-referred offset spans -1.46 mV (sample 14) to +1.93 mV (sample 10) with a
+sigma of 0.72 mV about a systematic 0.22 mV. The settling figures are the settling_mismatch row of
+the sign-off run.

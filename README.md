@@ -2,9 +2,10 @@
 
 atisar-driver is a 10-bit, 5 MS/s SAR ADC channel with its own gain -2 input driver, for the column
 read-out of an image sensor on IHP SG13G2 at 1.2 V (1.14 to 1.26 V, -40 to 85 C). Every device is
-sg13_lv. The driver is a two-stage Miller op-amp whose Cc is sized for 60 degrees at the noise gain
-it actually runs at (3 for a gain of -2), with an rppd nulling resistor, so the capacitor DAC settles
-to 0.29 mV (0.5 LSB) within the 50 ns track window.
+sg13_lv. The driver is a two-stage Miller op-amp compensated at the noise gain it runs at (3 for a
+gain of -2) rather than at unity gain, with an rppd nulling resistor, so the capacitor DAC settles to
+0.29 mV (0.5 LSB) within the 50 ns track window. The driver core is drawn in Magic from one Tcl
+script, and every bench simulates its extraction.
 
 ```
              column 0.15 to 0.45 V
@@ -32,34 +33,64 @@ v_dac = 0.4 V + 2 (0.4 V - v_col). A conversion is 16 cycles of the 80 MHz clock
 tracking. The sequence, the blocks and the sizing are described in doc/driver.rst,
 doc/switch_sizing.rst and doc/design_review.rst.
 
+## Ports of the channel
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V |
+| col | in | column, through the pixel column's 2 kOhm outside the IP, 0.15 to 0.45 V |
+| vr4, vcm, vrefp, vrefn | in | references of 0.4, 0.6, 0.9 and 0.3 V |
+| gain2, gain1, gain0 | in | gain trim code, found at each corner by the conversion bench |
+| track, sample, clkc | in | from sar_control: track window, top-plate switch, comparator clock |
+| b9 to b0 | in | from sar_control: the trial pattern on the bottom plates |
+| comp | out | comparator decision, to sar_control |
+
 ## Results
 
-Figures on the schematic with estimated wire loads, from `signoff run signoff/atisar.toml` as
-`.ci/run` runs it, at tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (spec/table.md of that run). The
-mismatch row is 30 fixed-seed samples at the typical corner. Noise figures are .noise estimates,
-because ngspice has no periodic noise analysis.
+All figures are from the whole `signoff run signoff/atisar.toml`, as `.ci/run` runs it, at
+tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (spec/table.md and values.csv of that run), with the
+extracted driver core in the channel and the DAC, switches and comparator on the schematic with
+estimated wire loads. The settling figures were measured again by the settling bench's post script
+on the same records after it was mended to measure both track edges (note "Settling bench measured one direction only").
+The mismatch rows are 30 fixed-seed samples at the typical corner. Noise figures are .noise
+estimates, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt_1v20_27 | Worst corner | Status |
 |---|---|---|---|---|
 | Eight DC conversions after endpoint trim (typical) | at most 1.5 LSB | 1.00 LSB | | met |
-| Eight DC conversions after endpoint trim (every corner) | at most 3 LSB | 1.00 LSB | 1.00 LSB (tt) | met |
-| Total supply current, averaged over eight conversions | at most 0.8 mA | 0.670 mA | | met |
-| Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.081 mV | 0.735 mV (ss) | missed at ss |
-| Settling, 30 mismatch samples | at most 0.29 mV | 0.166 mV | | met |
-| Settling at 40 ns (stretch) | at most 0.29 mV | 0.184 mV | 3.68 mV (ss) | missed at ss |
-| Driver open-loop DC gain at 0.6 V output | at least 66 dB | 72.9 dB | 57.3 dB (ff) | missed at ff |
-| Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 78.4 deg | 70.5 deg (ff) | met |
-| Phase margin in hold | at least 45 deg | 90.4 deg | 82.7 deg (ff) | met |
-| Driver and resistor noise at the DAC (.noise estimate) | at most 0.25 mV | 0.235 mV | 0.268 mV (ff) | missed at ff |
+| Eight DC conversions after endpoint trim (every corner) | at most 3 LSB | 1.00 LSB | 1.46 LSB (ss) | met |
+| Total supply current, averaged over eight conversions | at most 0.8 mA | 0.711 mA | | met |
+| Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.193 mV | 0.715 mV (ss) | missed at ss and ff |
+| Settling, 30 mismatch samples | at most 0.29 mV | MC_SETTLING | | MC_STATUS |
+| Settling at 40 ns (stretch) | at most 0.29 mV | 0.697 mV | 2.58 mV (ss) | missed |
+| Driver open-loop DC gain at 0.6 V output | at least 66 dB | 71.2 dB | 67.3 dB (ff) | met |
+| Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 81.0 deg | 67.6 deg (ff) | met |
+| Phase margin in hold | at least 45 deg | 92.9 deg | 81.0 deg (ff) | met |
+| Driver and resistor noise at the DAC (.noise estimate) | at most 0.25 mV | 0.233 mV | 0.249 mV (ff) | met |
 | Comparator input-referred noise (.noise estimate) | at most 0.2 mV | 0.094 mV | 0.122 mV (ff) | met |
-| Bias start-up, worst of three starts | at most 2 us | 1.08 us | 1.08 us (tt) | met |
+| Bias start-up, worst of three starts | at most 2 us | 0.62 us | 0.64 us (ss) | met |
 | Track switch current in hold, 0.6 V across it (project's own row) | at most 10 nA | 0.064 nA | 1.2 nA (ff) | met |
+| Bias unit against typical (project's own row) | 0.85 to 1.15 | 1.00 | 1.11 (ss), 0.90 (ff) | met |
 
-The eight codes at tt_1v20_27 are 984, 848, 711, 575, 439, 304, 168 and 32 for column levels of
-0.16 to 0.44 V in 0.04 V steps. The planted fault that disconnects the bias start-up device is caught
-by the startup row. The model, logic and flow rows are not measured yet. Every row that is missed
-and every part that is not built yet stands with its best figure in signoff/pending, which CI prints,
-so the run ends in SIGNOFF OPEN and nothing is signed off yet.
+The drawn core (`signoff run signoff/driver_core.toml`) passes DRC and LVS (75 devices, 10 ports),
+and its phase margin on the extracted netlist with the DAC load is 67.6 degrees at ff_1v26_85, the
+lowest of the three corners. The planted layout fault, a missing via in the feedback string, fails
+LVS. The core is 18999 um2 (driver_core.area_um2 of that run):
+
+![driver_core](doc/driver_core_layout.png)
+
+The project's own measurement of two of the kit's rules on the core's GDS (`make rules`) gives
+10.78 um as the largest distance from N+ outside a well to a substrate tie (LU.b, at most 20 um),
+and a worst margin of 0.06 um for the space beside wide metal (0.30 um beside a wide Metal2 line).
+
+The conversion bench finds the gain code at its corner: 4 at tt_1v20_27, 1 at ss_1v14_m40 and 6 at
+ff_1v26_85. The eight codes at tt_1v20_27 are 1003, 862, 720, 579, 438, 297, 157 and 16 for column
+levels of 0.155 to 0.445 V in seven equal steps. The planted fault that ties the bias start-up
+device's gate to vss, in the schematic and the layout script together, is caught by the startup
+row. The crossings of the ranges are in doc/crossings.rst and discussed in doc/driver.rst. The model,
+logic and flow rows are not measured yet. Every row that is missed and every part that is not built
+yet stands with its best figure in signoff/pending, which CI prints, so the run ends in SIGNOFF OPEN
+and nothing is signed off yet. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ## Use
 
@@ -71,9 +102,14 @@ make test    # the project's tests, closing with a line 'N passed, N failed'
 ```
 
 `make corners CORNER=ss_1v14_m40` runs every bench at one corner, and `make mc` runs the driver's
-open-loop and settling benches over 30 fixed-seed mismatch samples. `bash .ci/run` builds everything,
-runs the tests and then `signoff run` on each configuration in signoff/. The targets layout, drc, lvs,
-pex, model, sndr and datasheet stop with a message, because those parts are not built yet.
+open-loop and settling benches over 30 fixed-seed mismatch samples. `make layout` draws the driver core
+with Magic from layout/driver_core.tcl, `make drc lvs pex` run the sign-off's checks on it, and `make
+rules` runs the project's own measurement of two of the kit's rules (LU.b and the space beside wide
+metal) on its GDS. `make crossings` and `make loop_table` run short benches on the schematic at the
+crossings of the supply, temperature and process ranges and at the three corners, and write
+doc/crossings.rst and doc/loop_table.rst. `bash .ci/run` builds everything, runs the tests and then
+`signoff run` on each configuration in signoff/. The targets model, sndr and datasheet stop with a
+message, because those parts are not built yet.
 
 ## Tools
 
@@ -88,8 +124,9 @@ with XSPICE d_cosim, Verilator, xschem, Icarus Verilog and tclsh with tcltest.
 |---|---|
 | xschem/ | leaf schematics and symbols (bias, ota, tgate, dac_switch, comparator), and the netlisting script |
 | spice/ | driver_core, cdac (typed out by cdac.tcl), channel and the controller's d_cosim wrapper |
+| layout/ | the Magic script that draws driver_core, the rule measurement and the layout picture's script |
 | rtl/ | sar_control and its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks of the sign-off benches, and the Tcl measurement procedures they use |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice decks of the sign-off benches, their Tcl measurement procedures, and the crossings configuration |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tcltest cases, the controller's testbench, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design descriptions, the design review table and notes on design failures (notes/) |
+| doc/ | design descriptions, the design review table, notes on design failures (notes/) and on tools (tools/) |
