@@ -3,9 +3,10 @@
 atisar-driver is a 10-bit, 5 MS/s SAR ADC channel with its own gain -2 input driver, for the column
 read-out of an image sensor on IHP SG13G2 at 1.2 V (1.14 to 1.26 V, -40 to 85 C). Every device is
 sg13_lv. The driver is a two-stage Miller op-amp compensated at the noise gain it runs at (3 for a
-gain of -2) rather than at unity gain, with an rppd nulling resistor, so the capacitor DAC settles to
-0.29 mV (0.5 LSB) within the 50 ns track window. The driver core is drawn in Magic from one Tcl
-script, and every bench simulates its extraction.
+gain of -2) rather than at unity gain, with an rppd nulling resistor, so that the capacitor DAC
+settles to 0.29 mV (0.5 LSB) within the 50 ns track window. It does so at the typical corner and
+still misses at the slow and fast corners (see Results). The driver core is drawn in Magic from one
+Tcl script, and every bench simulates its extraction.
 
 ```
              column 0.15 to 0.45 V
