@@ -26,8 +26,8 @@ ran beside each.
 
 The extracted core made the conversion about twice as slow as the schematic core (9 to 10 minutes
 in the first cut). The settling mismatch row runs 30 samples of about 4.5 minutes, eight at a time,
-so it takes about 20 minutes of the 8 cores, and the three conversions run beside it: the
-conversion bench is listed first in the configuration so that it starts early. The whole sign-off
-run took 47 minutes with the crossings runs sharing the machine, against the 30 minutes that CI
-aims at. A mismatch run of the conversion deck would cost about 19 CPU minutes a sample and is not
+so it takes about 20 minutes of the 8 cores, and the sign-off command starts the three conversions
+only after them, whatever the order of the benches in the configuration. The whole sign-off run
+took 47 minutes with the crossings runs sharing the machine, against the 30 minutes that CI aims
+at. A mismatch run of the conversion deck would cost about 19 CPU minutes a sample and is not
 made.

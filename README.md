@@ -53,7 +53,7 @@ tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (spec/table.md and values.csv of that run
 extracted driver core in the channel and the DAC, switches and comparator on the schematic with
 estimated wire loads. The settling figures were measured again by the settling bench's post script
 on the same records after it was mended to measure both track edges (note "Settling bench measured one direction only").
-The mismatch rows are 30 fixed-seed samples at the typical corner. Noise figures are .noise
+The mismatch row is 30 fixed-seed samples at the typical corner. Noise figures are .noise
 estimates, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt_1v20_27 | Worst corner | Status |
@@ -62,7 +62,7 @@ estimates, because ngspice has no periodic noise analysis.
 | Eight DC conversions after endpoint trim (every corner) | at most 3 LSB | 1.00 LSB | 1.46 LSB (ss) | met |
 | Total supply current, averaged over eight conversions | at most 0.8 mA | 0.711 mA | | met |
 | Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.193 mV | 0.715 mV (ss) | missed at ss and ff |
-| Settling, 30 mismatch samples | at most 0.29 mV | MC_SETTLING | | MC_STATUS |
+| Settling, 30 mismatch samples | at most 0.29 mV | 0.242 mV (worst, sample 16) | | met |
 | Settling at 40 ns (stretch) | at most 0.29 mV | 0.697 mV | 2.58 mV (ss) | missed |
 | Driver open-loop DC gain at 0.6 V output | at least 66 dB | 71.2 dB | 67.3 dB (ff) | met |
 | Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 81.0 deg | 67.6 deg (ff) | met |
