@@ -216,5 +216,6 @@ Mismatch
 
 ``make mc`` runs the open-loop and settling benches over 30 fixed-seed samples at tt_1v20_27 on the
 extracted core. The input-referred offset spans -1.46 mV (sample 14) to +1.93 mV (sample 10) with a
-sigma of 0.72 mV about a systematic 0.22 mV. The settling figures are the settling_mismatch row of
-the sign-off run.
+sigma of 0.72 mV about a systematic 0.22 mV. Settling over the same 30 samples is the
+settling_mismatch row of the sign-off run: at most 0.242 mV at 50 ns (sample 16), on the falling
+step.
