@@ -25,3 +25,6 @@ Attempts on a copy of the schematic, noise bench at ff_1v26_85:
 
 The unit current now falls slightly with temperature, so the crossover is lowest at the hot corner
 where the noise binds, and highest at the cold corner where settling binds.
+
+Rz and M7's gate network changed afterwards for settling (the hot-corner settling note), and the
+sign-off run of the README reads 0.249 mV at ff_1v26_85 with the extracted core.
