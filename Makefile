@@ -7,7 +7,7 @@ BENCHES := ron hold_leak openloop stability noise startup bias comparator settli
 
 .PHONY: all netlists cosim typ corners mc test layout rules drc lvs pex crossings loop_table model sndr datasheet clean
 
-all: netlists spice/cdac.spice cosim build/driver_core.spice layout
+all: netlists spice/cdac.spice cosim build/driver_core.spice layout build/merged/driver_core.spice
 
 netlists: $(NETLISTS)
 
@@ -65,6 +65,13 @@ build/layout/driver_core.gds: layout/driver_core.tcl
 # the core's schematic for LVS and sign-off: the leaves and the levels above them
 build/driver_core.spice: build/xschem/bias.spice build/xschem/ota.spice spice/driver_core.spice
 	{ echo "* driver_core, from the leaf netlists and spice/driver_core.spice"; cat $^; } > $@
+
+# Magic's extraction with each transistor's fingers merged, which the channel's benches simulate
+build/merged/driver_core.spice: build/layout/driver_core.gds build/driver_core.spice layout/merge_fingers.py
+	signoff extract signoff/driver_core.toml driver_core
+	mkdir -p build/merged
+	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/driver_core.spice > $@.tmp
+	mv $@.tmp $@
 
 doc/driver_core_layout.png: build/layout/driver_core.gds layout/png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/png.py

@@ -30,8 +30,8 @@ unless stated, and a run that is not yet in place says so.
      - serious
      - 400 uA second-stage source, slew budgeted with (I7 - I_Rf)/(C_L + Cc), mid-scale pattern on
        the DAC in cycle 15.
-     - settling at ss_1v14_m40, both directions. It misses there on the falling step (0.715 mV,
-       listed in the pending list).
+     - settling at ss_1v14_m40, both directions, 0.193 mV at 50 ns on the extracted core (the
+       cold-corner settling note).
    * - DR3
      - At ff_1v26_85 the bias current is 1.6 times typical while gm rises 1.1 times, so the first
        stage loses 3 dB and a 47 + 21 dB split gives 64 dB.
@@ -71,9 +71,10 @@ unless stated, and a run that is not yet in place says so.
      - omega2 = gm6/(C_E + C_L) is 16 % high against the full expression, so Rz = 1/gm6 gives about
        56 degrees.
      - minor
-     - Rz between 1 and 1.5 kOhm, for a left-half-plane zero near 1.2e9 rad/s. Rz is 1.4 kOhm with a
-       Cc of 2.0 pF, which the noise row sets above the rule's 0.9 pF, and the margin is 68 to 95
-       degrees at the three corners.
+     - Rz between 1 and 1.5 kOhm, for a left-half-plane zero near 1.2e9 rad/s. Rz is 1.0 kOhm with a
+       Cc of 2.0 pF, which the noise row sets above the rule's 0.9 pF. A larger Rz brings the zero
+       near the crossover at the cold corner and slows settling there (the cold-corner settling
+       note). The margin is 62 to 84 degrees at the three corners.
      - stability at every corner.
    * - R1
      - The mid-scale pattern in cycle 15 leaves the top plate floating with the charge of the last
@@ -148,10 +149,11 @@ cases continue the numbering above. DR14 concerns the behavioural model and is c
      - A full-scale step leaves a tail that decays over 30 to 120 ns, because the output's swing
        kicks the bias line through M7's gate-drain capacitance.
      - serious
-     - The op-amp's sources hang on a filtered line (20 kOhm into a MOS capacitor, about 200 ns),
-       and M7's gate is tied to it through 1 kOhm.
+     - The op-amp's sources hang on a filtered line (5 kOhm into a MOS capacitor of about 24 pF,
+       about 170 ns), and M7's gate is tied to it through 0.6 kOhm.
      - settling at every corner, both directions. The tail at tt_1v20_27 fell from 0.22 to 0.02 mV
-       on the schematic (the bias-line note).
+       on the schematic (the bias-line note), and the larger capacitor halved the residue at
+       ss_1v14_m40 on the extracted core (the cold-corner settling note).
    * - DR13
      - Once the core is drawn, a bench that wires bias, ota and the string itself, or reads a device
        current by its schematic name, no longer simulates the extraction, and a fault in the

@@ -54,11 +54,12 @@ the mirror just above its Vdsat, M6 is narrow enough that out1 (its Vgs) sits ab
 when hot, and vpc (one unit into 19 kOhm) keeps M9 saturated above out1. The headroom note gives
 Vds - Vdsat per device.
 
-The op-amp's sources (M5, M12, M15) hang on pbias_filtered, which 20 kOhm (R4) and a MOS capacitor
-(M16, about 6 pF) take from pbias, and M7's gate hangs on it through 0.6 kOhm with 3 pF to vdd.
-The output's swing kicks M7's gate through its gate-drain capacitance, and the loop suppresses a
-bias error that decays over some tens of ns poorly. The filtered line spreads the kick over about
-200 ns, which the loop holds, and filters the bias core's noise.
+The op-amp's sources (M5, M12, M15) hang on pbias_filtered, which 5 kOhm (R4) and a MOS capacitor
+(M16, 64 um by 25 um, about 24 pF) take from pbias, and M7's gate hangs on it through 0.6 kOhm with
+3 pF to vdd. The output's swing kicks M7's gate through its gate-drain capacitance and the wiring
+beside it, and the loop suppresses a bias error that decays over some tens of ns poorly. The
+filtered line keeps the kick small and spreads it over about 170 ns, which the loop holds, and
+filters the bias core's noise.
 
 Compensation
 ------------
@@ -69,8 +70,10 @@ Cc = 1.73 gm1/(A0 omega2) for 60 degrees, with omega2 = gm6/(C_E + C_L) (H. Abou
 and Frequency Compensation, "Pole Splitting"). A0 is the noise gain in use, 3 for an inverting gain
 of -2. The rule gives the least Cc for 60 degrees. The input pair's integrated noise goes as the
 noise gain times kT/Cc whatever its bias, so the noise row sets Cc above it: 2.0 pF (cap_cmim,
-36.5 um square). Rz (1.4 kOhm of rppd) puts a left-half-plane zero under the second pole and holds
-the margin at 0.9 V output when hot. Cf (0.3 pF across the string) cancels the input pair's pole
+36.5 um square). Rz (1.0 kOhm of rppd) puts a left-half-plane zero near the second pole, which holds
+the margin at 0.9 V output when hot. A larger Rz holds more margin there, but at the cold corner,
+where rppd is high and 1/gm6 low, it brings the zero near the crossover and slows the settling
+(the cold-corner settling note). Cf (0.3 pF across the string) cancels the input pair's pole
 against the source resistance.
 
 The quantities of the rule at each corner come from ``make loop_table``, which runs

@@ -44,13 +44,13 @@ set devices {
     ota.M4    nmos   40    2     8   {mirror_out mirror_gate vss vss}
     ota.M14   nmos   1.8   2     1   {replica_mid vnc vss vss}
     ota.M6    nmos   27    0.5   6   {out out1 vss vss}
-    ota.M16   pmos   40    10    4   {vdd pbias_filtered vdd vdd}
+    ota.M16   pmos   64    25    4   {vdd pbias_filtered vdd vdd}
     ota.R1    rppd   1     2     1   {pbias_filtered source_gate}
     ota.C1    cmim   45    45    1   {source_gate vdd}
-    ota.R2    rppd   1     5     1   {out1 rz_cc}
+    ota.R2    rppd   1     3.5   1   {out1 rz_cc}
     ota.C2    cmim   36.5  36.5  1   {rz_cc out}
     ota.R3    rppd   1     72    8   {vpc vss}
-    ota.R4    rppd   0.5   38    4   {pbias pbias_filtered}
+    ota.R4    rppd   0.5   9.5   4   {pbias pbias_filtered}
 
     xrf       rppd   1     20.88 6   {sense tap0}
     xstep1    rppd   4     0.5   1   {tap0 tap1}

@@ -55,21 +55,21 @@ T {stiff filtered line within a few ns} 580 -660 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 860 -670 2 0 {name=C1 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 T {3 pF to vdd: the output's kick} 970 -684 0 0 0.15 0.15 {}
 T {through M7's Cgd divides against it} 970 -670 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 640 -70 0 0 {name=R2 w=1e-6 l=5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Rz 1.4 kOhm: LHP zero for the} 770 -90 0 0 0.15 0.15 {}
-T {margin at 0.9 V out when hot} 770 -76 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 640 -70 0 0 {name=R2 w=1e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Rz 1.0 kOhm: zero above crossover} 770 -90 0 0 0.15 0.15 {}
+T {when cold, margin kept when hot} 770 -76 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 640 30 0 0 {name=C2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 T {Cc 2 pF: the pair's} 770 10 0 0 0.15 0.15 {}
 T {noise goes as kT/Cc} 770 24 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -1400 120 0 0 {name=R3 w=1e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {19 kOhm: vpc near 0.19 V,} -1250 106 0 0 0.15 0.15 {}
 T {leaves M9 in saturation at 85 C} -1250 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -1980 -580 3 0 {name=R4 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {20 kOhm into M16: the output's kick} -2080 -680 0 0 0.15 0.15 {}
-T {through M7's Cgd decays over 200 ns,} -2080 -666 0 0 0.15 0.15 {}
-T {far slower than the track window} -2080 -652 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1760 -580 0 0 {name=M16 l=10u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MOS capacitor, about 6 pF to vdd} -1780 -508 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} -1980 -580 3 0 {name=R4 w=0.5e-6 l=9.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {5 kOhm into M16: the output's kick} -2080 -680 0 0 0.15 0.15 {}
+T {through M7's Cgd stays small and} -2080 -666 0 0 0.15 0.15 {}
+T {decays far slower than the track window} -2080 -652 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1760 -580 0 0 {name=M16 l=25u w=64u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MOS capacitor, about 24 pF to vdd} -1780 -508 0 0 0.15 0.15 {}
 N -2120 -760 1420 -760 {lab=vdd}
 N -2120 240 1420 240 {lab=vss}
 N 0 -610 0 -760 {lab=vdd}

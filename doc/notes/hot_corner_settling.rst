@@ -33,7 +33,11 @@ noise bench at the same corner, on the extracted core:
      - 0.296 mV
      - 0.255 mV
 
-The third is the design as it stands. A larger Rz damps the ringing, but the noise row binds at
-the same corner, and wider trim switches load the inverting input and raise the noise further.
-What is left is the coupling in the layout, which a placement that keeps the output rows and the
-Cc plate away from M7's gate net would reduce.
+A larger Rz damps the ringing, but the noise row binds at the same corner, and wider trim
+switches load the inverting input and raise the noise further.
+
+The row was met later from the other side. At the correct supply of the corner a smaller Rz
+settles faster here too, and a four times larger capacitor on the filtered bias line shrinks the
+kick that the output leaves on M7's gate (the cold-corner settling note). With Rz of 1.0 kOhm,
+M16 of about 24 pF and R4 of 5 kOhm the drawn core reads 0.066 mV at 50 ns here, settled at
+48.9 ns, with 0.248 mV of driver noise.
