@@ -4,9 +4,9 @@ Simulation time
 The conversion deck runs the whole channel with the controller in the loop for one dummy and eight
 conversions (1.83 us), after a search of eight gain codes by operating points. Its CPU time sets how
 much of the CI budget the corners and the mismatch run can take. Times below are one ngspice thread
-each on the 8-core machine, with the extracted driver core in the channel, from the whole
-``signoff run signoff/atisar.toml`` of the README's results, while seven or more other simulations
-ran beside each.
+each on the 8-core machine, with the extracted driver core in the channel, from the whole ``signoff
+run signoff/atisar.toml`` of commit d968a3d on 2026-12-25, while seven or more other simulations ran
+beside each.
 
 .. list-table::
    :header-rows: 1
@@ -16,18 +16,25 @@ ran beside each.
      - ss_1v14_m40
      - ff_1v26_85
    * - conversion, one run
-     - 18.8 min
-     - 19.9 min
-     - 18.3 min
+     - 12.1 min
+     - 12.8 min
+     - 11.5 min
    * - settling, one run (1.11 us)
-     - about 4.5 min
-     -
-     -
+     - 3.4 min
+     - 3.8 min
+     - 3.0 min
 
-The extracted core made the conversion about twice as slow as the schematic core (9 to 10 minutes
-in the first cut). The settling mismatch row runs 30 samples of about 4.5 minutes, eight at a time,
-so it takes about 20 minutes of the 8 cores, and the sign-off command starts the three conversions
-only after them, whatever the order of the benches in the configuration. The whole sign-off run
-took 47 minutes with the crossings runs sharing the machine, against the 30 minutes that CI aims
-at. A mismatch run of the conversion deck would cost about 19 CPU minutes a sample and is not
+Magic writes every finger of the core's transistors as a device of its own, 340 transistors that
+merge into 59. The benches simulate the extraction with the fingers of each device
+merged into one of m fingers (layout/merge_fingers.py, ``make build/merged/driver_core.spice``),
+which the sign-off command matches against the schematic like Magic's own netlist. On the settling
+deck at ss_1v14_m40 this took a single-thread run from 4 min 25 s to 3 min 19 s and gave the same
+error to the microvolt. The conversion took 18 to 20 minutes a corner before, against the 9 to 10
+minutes of the first cut's schematic core.
+
+The settling mismatch row runs 30 samples of about 3 minutes, eight at a time, in about 13 minutes
+of the 8 cores, and the sign-off command starts the three conversions only after them, whatever the
+order of the benches in the configuration. The whole sign-off run took 28 minutes, against the
+30 minutes that CI aims at, and the build, the tests and the core's own sign-off add some minutes
+to CI. A mismatch run of the conversion deck would cost about 12 CPU minutes a sample and is not
 made.

@@ -16,14 +16,14 @@ Bench bias
      - ff_wcs_1v20_27
      - ss_bcs_1v20_27
    * - bias_ua
-     - 9.5751
-     - 9.0828
-     - 7.9771
-     - 13.307
+     - 9.5746
+     - 9.0806
+     - 7.9755
+     - 13.306
    * - bias_ratio
-     - 0.9537
-     - 0.90467
-     - 0.79454
+     - 0.95365
+     - 0.90444
+     - 0.79437
      - 1.3254
 
 Bench openloop
@@ -44,23 +44,23 @@ Bench openloop
      - 0.58797
    * - offset_mv
      - 0.31916
-     - 0.33174
+     - 0.33173
      - 0.15767
      - 0.38338
    * - gain_db
      - 67.489
      - 67.145
-     - 72.328
-     - 67.366
+     - 72.329
+     - 67.367
    * - gain_0v3_db
      - 62.565
-     - 63.333
+     - 63.334
      - 70.581
      - 63.762
    * - gain_0v9_db
      - 64.189
      - 64.498
-     - 71.039
+     - 71.04
      - 67.522
 
 Bench hold_leak
@@ -92,30 +92,30 @@ Bench stability
      - ff_wcs_1v20_27
      - ss_bcs_1v20_27
    * - phase_margin_deg
-     - 87.145
-     - 71.775
-     - 86.4
-     - 81.603
+     - 80.553
+     - 66.205
+     - 79.231
+     - 74.616
    * - phase_margin_hold_deg
-     - 98.204
-     - 84.481
-     - 98.749
-     - 92.651
+     - 90.736
+     - 78.282
+     - 90.792
+     - 84.856
    * - pm_out_0v3_deg
-     - 89.869
-     - 75.496
-     - 90.229
-     - 83.5
+     - 83.2
+     - 69.959
+     - 83.025
+     - 76.615
    * - pm_out_0v6_deg
-     - 88.388
-     - 73.112
-     - 88.057
-     - 82.259
+     - 81.525
+     - 67.481
+     - 80.822
+     - 75.266
    * - pm_out_0v9_deg
-     - 87.145
-     - 71.775
-     - 86.4
-     - 81.603
+     - 80.553
+     - 66.205
+     - 79.231
+     - 74.616
    * - out_low_v
      - 0.29503
      - 0.3075
@@ -132,15 +132,15 @@ Bench stability
      - 0.93005
      - 0.86794
    * - crossover_mhz
-     - 22.986
-     - 29.179
-     - 25.32
-     - 39.529
+     - 22.096
+     - 28.409
+     - 24.14
+     - 37.513
    * - crossover_hold_mhz
-     - 23.71
-     - 30.196
-     - 26.078
-     - 40.996
+     - 22.746
+     - 29.382
+     - 24.807
+     - 38.759
 
 Bench ron
 ---------
@@ -421,11 +421,11 @@ Bench settling
      - ss_1v14_85
      - ff_1v14_85
    * - error_50ns_mv
-     - 1.322
-     - 0.1907
+     - 0.8954
+     - 0.1326
    * - error_40ns_mv
-     - 4.655
-     - 0.7006
+     - 3.704
+     - 1.87
    * - settle_ns
-     - 62.23
-     - 47.05
+     - 58.6
+     - 47.79

@@ -74,7 +74,7 @@ unless stated, and a run that is not yet in place says so.
      - Rz between 1 and 1.5 kOhm, for a left-half-plane zero near 1.2e9 rad/s. Rz is 1.0 kOhm with a
        Cc of 2.0 pF, which the noise row sets above the rule's 0.9 pF. A larger Rz brings the zero
        near the crossover at the cold corner and slows settling there (the cold-corner settling
-       note). The margin is 62 to 84 degrees at the three corners.
+       note). The margin is 61.7 to 85.4 degrees at the three corners.
      - stability at every corner.
    * - R1
      - The mid-scale pattern in cycle 15 leaves the top plate floating with the charge of the last

@@ -107,9 +107,9 @@ sign-off run that the README names.
      - 0.86 pF, 2.20 pF
      - 0.89 pF, 1.80 pF
    * - Crossover, lowest margin in track
-     - 31.0 MHz, 81.0 deg
-     - 35.7 MHz, 94.6 deg
-     - 28.4 MHz, 67.6 deg
+     - 29.3 MHz, 73.6 deg
+     - 32.1 MHz, 85.4 deg
+     - 27.6 MHz, 61.7 deg
 
 
 Bias
@@ -191,19 +191,20 @@ Gain at each code and the code that the conversion bench chose, on the extracted
 Corners and crossings
 ---------------------
 
-The sign-off run judges every row with the extracted core at the three corners. Settling misses
-at two of them. At ff_1v26_85 the rising step overshoots by about 40 mV after slewing and rings
-(0.297 mV at 50 ns), and a larger Rz that settles faster pushes the noise over its row at the same
-corner (the hot-corner settling note). At ss_1v14_m40 the falling step keeps a tail of about
-0.3 mV that decays over tens of ns (0.715 mV at 50 ns), which the bench did not measure until its
-post script was mended (the settling-direction note). Both rows stand on the pending list.
+The sign-off run judges every row with the extracted core at the three corners, and every
+transistor row is met there. Settling binds at ss_1v14_m40 on the falling step (0.193 mV at
+50 ns), and the phase margin and the driver noise bind at ff_1v26_85 (61.7 degrees at 0.9 V output
+and 0.248 mV). At ff_1v26_85 the rising step overshoots by about 57 mV after slewing and rings with
+a period near 30 ns, and enters the 0.29 mV band at 48.9 ns. The stretch row at 40 ns is met only
+at tt_1v20_27. The cold-corner and hot-corner settling notes give the attempts that led to Rz and
+the filtered bias line as drawn.
 
 The crossings runs (``make crossings``, doc/crossings.rst) take each block's shortest bench on the
 schematic to slow and hot at 1.14 V, fast and hot at 1.14 V, and the passives against the
 transistors at 1.2 V and 27 C. Every block still works there, with three misses:
 
-- Settling at ss, 1.14 V and 85 C reads 1.32 mV at 50 ns (settled at 62 ns). The bias unit is 0.95
-  times typical and the crossover falls to 23 MHz, the lowest of any case, because slow devices and
+- Settling at ss, 1.14 V and 85 C reads 0.895 mV at 50 ns (settled at 58.6 ns). The bias unit is
+  0.95 times typical and the crossover falls to 22 MHz, the lowest of any case, because slow devices and
   the hot corner's lower unit current meet. This case is on the pending list.
 - The bias unit is 0.79 times typical with fast MOS and wcs passives and 1.33 times with slow MOS
   and bcs passives, outside the 15 percent that the project's own row holds at the three corners,
@@ -212,13 +213,12 @@ transistors at 1.2 V and 27 C. Every block still works there, with three misses:
 - The comparator's offset reaches 1.45 mV at ff, 1.14 V and 85 C, which the endpoint trim removes.
 
 The open-loop gain stays above 66 dB at every crossing (67.1 dB at ff, 1.14 V and 85 C), and the
-phase margin above 71 degrees.
+phase margin above 66 degrees.
 
 Mismatch
 --------
 
 ``make mc`` runs the open-loop and settling benches over 30 fixed-seed samples at tt_1v20_27 on the
-extracted core. The input-referred offset spans -1.46 mV (sample 14) to +1.93 mV (sample 10) with a
-sigma of 0.72 mV about a systematic 0.22 mV. Settling over the same 30 samples is the
-settling_mismatch row of the sign-off run: at most 0.242 mV at 50 ns (sample 16), on the falling
-step.
+extracted core. The input-referred offset spans -1.62 mV (sample 11) to +1.75 mV (sample 15) with a sigma of 0.75 mV about a
+systematic 0.22 mV. Settling over the same 30 samples is the settling_mismatch row of the sign-off
+run: at most 0.099 mV at 50 ns (sample 22).

@@ -21,7 +21,7 @@ Bench loop_table
    * - gm6_ms
      - 3.2966
      - 4.1288
-     - 2.6811
+     - 2.681
    * - ce_pf
      - 0.12607
      - 0.12734
@@ -31,9 +31,9 @@ Bench loop_table
      - 3.6895
      - 3.4139
    * - omega2_mrad
-     - 887.19
+     - 887.18
      - 1081.7
-     - 755.53
+     - 755.5
    * - rule_cc_pf
      - 0.88098
      - 0.85692

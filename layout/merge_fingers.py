@@ -2,7 +2,7 @@
 """Writes Magic's extracted netlist with each transistor's fingers as one device of m fingers.
 
 Magic writes every finger as a transistor of its own, and the simulator then evaluates the model
-several hundred times where the schematic has 80 devices. Fingers on the same gate, bulk and pair
+several hundred times for a few dozen devices. Fingers on the same gate, bulk and pair
 of diffusion nets, with the same model, w and l, become one device with the mean of their
 diffusion areas and perimeters, so the junctions stay as drawn. The kit's mismatch model divides
 each device's sigma by the square root of m*w*l, so a merged device draws the spread of the

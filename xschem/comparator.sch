@@ -27,7 +27,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 180 80 0 0 {name=MN3 l=0.5u w=16u ng=4 m=1 model=
 T {matches MN2} 350 72 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -900 240 0 0 {name=C1 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
 T {150 fF: integration time} -1030 226 0 1 0.15 0.15 {}
-T {for about 0.12 mV at 85 C} -1030 240 0 1 0.15 0.15 {}
+T {long enough for the noise row at 85 C} -1030 240 0 1 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 900 240 0 0 {name=C2 w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
 T {matches C1} 1040 232 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 -100 0 1 {name=MN4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -49,34 +49,35 @@ doc/switch_sizing.rst and doc/design_review.rst.
 ## Results
 
 All figures are from the whole `signoff run signoff/atisar.toml`, as `.ci/run` runs it, at
-tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (spec/table.md and values.csv of that run), with the
-extracted driver core in the channel and the DAC, switches and comparator on the schematic with
-estimated wire loads. The settling figures were measured again by the settling bench's post script
-on the same records after it was mended to measure both track edges (note "Settling bench measured one direction only").
-The mismatch row is 30 fixed-seed samples at the typical corner. Noise figures are .noise
-estimates, because ngspice has no periodic noise analysis.
+tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (spec/table.md and values.csv of the run of commit d968a3d on
+2026-12-25), with the extracted driver core in the channel and the DAC, switches and comparator on
+the schematic with estimated wire loads. The benches simulate Magic's extraction of the core with
+the fingers of each transistor merged into one device of m fingers (layout/merge_fingers.py), which
+the sign-off command matches against the schematic before every run. The mismatch row is 30
+fixed-seed samples at the typical corner. Noise figures are .noise estimates, because ngspice has no
+periodic noise analysis.
 
 | Row | Limit | tt_1v20_27 | Worst corner | Status |
 |---|---|---|---|---|
 | Eight DC conversions after endpoint trim (typical) | at most 1.5 LSB | 1.00 LSB | | met |
-| Eight DC conversions after endpoint trim (every corner) | at most 3 LSB | 1.00 LSB | 1.46 LSB (ss) | met |
-| Total supply current, averaged over eight conversions | at most 0.8 mA | 0.711 mA | | met |
-| Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.193 mV | 0.715 mV (ss) | missed at ss and ff |
-| Settling, 30 mismatch samples | at most 0.29 mV | 0.242 mV (worst, sample 16) | | met |
-| Settling at 40 ns (stretch) | at most 0.29 mV | 0.697 mV | 2.58 mV (ss) | missed |
+| Eight DC conversions after endpoint trim (every corner) | at most 3 LSB | 1.00 LSB | 1.02 LSB (ff) | met |
+| Total supply current, averaged over eight conversions | at most 0.8 mA | 0.706 mA | | met |
+| Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.069 mV | 0.193 mV (ss) | met |
+| Settling, 30 mismatch samples | at most 0.29 mV | 0.099 mV (worst, sample 22) | | met |
+| Settling at 40 ns (stretch) | at most 0.29 mV | 0.151 mV | 4.84 mV (ff) | missed at ss and ff |
 | Driver open-loop DC gain at 0.6 V output | at least 66 dB | 71.2 dB | 67.3 dB (ff) | met |
-| Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 81.0 deg | 67.6 deg (ff) | met |
-| Phase margin in hold | at least 45 deg | 92.9 deg | 81.0 deg (ff) | met |
-| Driver and resistor noise at the DAC (.noise estimate) | at most 0.25 mV | 0.233 mV | 0.249 mV (ff) | met |
+| Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 73.6 deg | 61.7 deg (ff) | met |
+| Phase margin in hold | at least 45 deg | 84.5 deg | 74.5 deg (ff) | met |
+| Driver and resistor noise at the DAC (.noise estimate) | at most 0.25 mV | 0.225 mV | 0.248 mV (ff) | met |
 | Comparator input-referred noise (.noise estimate) | at most 0.2 mV | 0.094 mV | 0.122 mV (ff) | met |
-| Bias start-up, worst of three starts | at most 2 us | 0.62 us | 0.64 us (ss) | met |
+| Bias start-up, worst of three starts | at most 2 us | 0.74 us | 0.75 us (ff) | met |
 | Track switch current in hold, 0.6 V across it (project's own row) | at most 10 nA | 0.064 nA | 1.2 nA (ff) | met |
 | Bias unit against typical (project's own row) | 0.85 to 1.15 | 1.00 | 1.11 (ss), 0.90 (ff) | met |
 
-The drawn core (`signoff run signoff/driver_core.toml`) passes DRC and LVS (75 devices, 10 ports),
-and its phase margin on the extracted netlist with the DAC load is 67.6 degrees at ff_1v26_85, the
+The drawn core (`signoff run signoff/driver_core.toml`) passes DRC and LVS (80 devices, 10 ports),
+and its phase margin on the extracted netlist with the DAC load is 61.7 degrees at ff_1v26_85, the
 lowest of the three corners. The planted layout fault, a missing via in the feedback string, fails
-LVS. The core is 18999 um2 (driver_core.area_um2 of that run):
+LVS. The core is 23576 um2 (driver_core.area_um2 of that run):
 
 ![driver_core](doc/driver_core_layout.png)
 
