@@ -29,6 +29,7 @@ Attempts, each on the settling deck at tt_1v20_27 on a copy of the schematic, er
    * - 20 kOhm from pbias to a filtered line with the MOS capacitor, M7 on it through 1 kOhm
      - 0.017 mV
 
-The last one is in the design: the op-amp's sources hang on pbias_filtered, which R4 and M16 hold
-with a time constant of about 200 ns, so the kick is both small and slow. It also filters the bias
-core's noise.
+The last one went into the design: the op-amp's sources hang on pbias_filtered, which R4 and M16
+hold with a time constant of about 200 ns, so the kick is both small and slow. It also filters the
+bias core's noise. With the core drawn, the kick grew with the wiring beside M7's gate, and M16 was
+made four times larger with R4 cut to 5 kOhm (the cold-corner settling note).
