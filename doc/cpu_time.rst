@@ -34,7 +34,7 @@ minutes of the first cut's schematic core.
 
 The settling mismatch row runs 30 samples of about 3 minutes, eight at a time, in about 13 minutes
 of the 8 cores, and the sign-off command starts the three conversions only after them, whatever the
-order of the benches in the configuration. The whole sign-off run took 28 minutes, against the
-30 minutes that CI aims at, and the build, the tests and the core's own sign-off add some minutes
-to CI. A mismatch run of the conversion deck would cost about 12 CPU minutes a sample and is not
-made.
+order of the benches in the configuration. The whole sign-off run took 28 minutes, and ``.ci/run``
+on a clean clone of commit 039ca4f, with the build, the tests and the core's own sign-off, took 33
+minutes against the 30 that CI aims at. A mismatch run of the conversion deck would cost about 12
+CPU minutes a sample and is not made.

@@ -205,11 +205,13 @@ transistors at 1.2 V and 27 C. Every block still works there, with three misses:
 
 - Settling at ss, 1.14 V and 85 C reads 0.895 mV at 50 ns (settled at 58.6 ns). The bias unit is
   0.95 times typical and the crossover falls to 22 MHz, the lowest of any case, because slow devices and
-  the hot corner's lower unit current meet. This case is on the pending list.
+  the hot corner's lower unit current meet. Every lever that speeds it takes the phase margin at
+  ff_1v26_85 under its row (the slow and hot settling note). This case is on the pending list.
 - The bias unit is 0.79 times typical with fast MOS and wcs passives and 1.33 times with slow MOS
   and bcs passives, outside the 15 percent that the project's own row holds at the three corners,
-  because both shares of the unit go as the inverse of the rppd sheet resistance. This is on the
-  pending list.
+  because both shares of the unit go as the inverse of the rppd sheet resistance (about 10 percent
+  from bcs to wcs) and the CTAT share's Vgs follows the NMOS threshold (-13 and +19 percent at
+  27 C). A CTAT share from a bipolar Vbe would take the threshold out. This is on the pending list.
 - The comparator's offset reaches 1.45 mV at ff, 1.14 V and 85 C, which the endpoint trim removes.
 
 The open-loop gain stays above 66 dB at every crossing (67.1 dB at ff, 1.14 V and 85 C), and the

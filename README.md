@@ -50,12 +50,12 @@ doc/switch_sizing.rst and doc/design_review.rst.
 
 All figures are from the whole `signoff run signoff/atisar.toml`, as `.ci/run` runs it, at
 tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (spec/table.md and values.csv of the run of commit d968a3d on
-2026-12-25), with the extracted driver core in the channel and the DAC, switches and comparator on
-the schematic with estimated wire loads. The benches simulate Magic's extraction of the core with
-the fingers of each transistor merged into one device of m fingers (layout/merge_fingers.py), which
-the sign-off command matches against the schematic before every run. The mismatch row is 30
-fixed-seed samples at the typical corner. Noise figures are .noise estimates, because ngspice has no
-periodic noise analysis.
+2026-12-25, which `.ci/run` on a clean clone of commit 039ca4f repeated value for value), with the
+extracted driver core in the channel and the DAC, switches and comparator on the schematic with
+estimated wire loads. The benches simulate Magic's extraction of the core with the fingers of each
+transistor merged into one device of m fingers (layout/merge_fingers.py), which the sign-off command
+matches against the schematic before every run. The mismatch row is 30 fixed-seed samples at the
+typical corner. Noise figures are .noise estimates, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt_1v20_27 | Worst corner | Status |
 |---|---|---|---|---|
