@@ -43,7 +43,7 @@ def parse_mos(line):
             return None
         key, value = word.split("=", 1)
         params[key.lower()] = value
-    if "m" in params and si_value(params["m"]) != 1:
+    if si_value(params.pop("m", "1")) != 1:
         return None
     return {"name": words[0], "nets": words[1:5], "model": words[5], "params": params}
 
@@ -73,7 +73,7 @@ def main():
 
         if key not in groups:
             groups[key] = {"name": device["name"], "count": 0,
-                           "sums": dict.fromkeys(GEOMETRY, 0.0), "params": params}
+                           "sums": dict.fromkeys(GEOMETRY, 0.0)}
             output.append(key)
         group = groups[key]
         group["count"] += 1

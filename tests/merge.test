@@ -47,4 +47,9 @@ test merge-6 {a missing netlist fails} -body {
     exec python3 $script [file join $here cases no_such_netlist.spice]
 } -returnCodes error -match glob -result *
 
+test merge-7 {a finger written with m=1 joins its twin once, a device with m above 1 stays as it is} {
+    list [regexp -all {m=} [dict get $lines X8]] [regexp {m=2$} [dict get $lines X8]] \
+        [dict exists $lines X9] [dict get $lines X10]
+} {1 1 0 {X10 b y vss vss sg13_lv_nmos ad=0.2p pd=1.4u as=0.2p ps=1.4u w=1u l=0.5u m=2}}
+
 cleanupTests
