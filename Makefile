@@ -5,7 +5,7 @@ LEAVES := bias ota tgate dac_switch comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := ron hold_leak openloop stability noise startup bias comparator settling conversion
 
-.PHONY: all netlists cosim typ corners mc test layout rules drc lvs pex crossings loop_table model sndr datasheet clean
+.PHONY: all netlists cosim typ corners mc test layout rules drc lvs pex crossings loop_table model sndr linearity spectrum logic flow datasheet clean
 
 all: netlists spice/cdac.spice cosim build/driver_core.spice layout build/merged/driver_core.spice
 
@@ -92,11 +92,48 @@ lvs: layout build/driver_core.spice
 pex: layout build/driver_core.spice
 	signoff run signoff/driver_core.toml --only pex
 
-model sndr:
-	@echo "make $@: the behavioural model is not built yet" >&2; exit 1
+# the model bench at one corner: block decks, the model and the transistor channel
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet" >&2; exit 1
+# SNDR on the model with the slow corner's parameters
+MODEL_SLOW := build/model/ss_1v14_m40/spec/model/ss_1v14_m40
+sndr: all
+	signoff sim $(CONFIG) model --corner ss_1v14_m40 --out build/model/ss_1v14_m40
+	grep '^sndr_db = ' $(MODEL_SLOW)/command.log
+
+$(MODEL_SLOW)/parameters.txt:
+	$(MAKE) sndr
+
+# records too long for CI, on the model with the slow corner's parameters, from the last sign-off
+# run where there is one
+PARAMETERS := $(firstword $(wildcard build/signoff/atisar/spec/model/ss_1v14_m40/parameters.txt) \
+	$(MODEL_SLOW)/parameters.txt)
+linearity: $(PARAMETERS)
+	tclsh model/records.tcl linearity $< build/model/linearity ss_1v14_m40
+
+spectrum: $(PARAMETERS)
+	tclsh model/records.tcl spectrum $< build/model/spectrum ss_1v14_m40
+
+logic:
+	tclsh benches/logic.tcl
+
+flow:
+	tclsh flow/flow.tcl
+
+# from the last sign-off runs, which are made first on a fresh machine
+build/signoff/atisar/spec/values.csv:
+	$(MAKE) all
+	signoff run signoff/atisar.toml || test -s $@
+
+build/signoff/driver_core/spec/values.csv:
+	$(MAKE) all
+	signoff run signoff/driver_core.toml || test -s $@
+
+datasheet: build/signoff/atisar/spec/values.csv build/signoff/driver_core/spec/values.csv doc/driver_core_layout.png
+	test -s build/model/linearity/codes.txt || $(MAKE) linearity
+	test -s build/model/spectrum/spectrum.txt || $(MAKE) spectrum
+	tclsh doc/datasheet.tcl
 
 clean:
 	rm -rf build

@@ -39,6 +39,8 @@ cwire_top top 0 10f
 .nodeset v(pbias)=0.69 v(xdriver.xbias.nbias)=0.37
 
 .control
+set wr_singlescale
+set wr_vecnames
 let margins = vector(4)
 let crossings = vector(4)
 let levels = vector(4)
@@ -76,6 +78,9 @@ while run < 4
   let loop = (tvv * ti - 1) / (tvv + ti + 2)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
+  if run eq 1
+    wrdata stability.txt loop_db loop_deg
+  end
 
   * first crossing of 0 dB, interpolated in log frequency
   let index = 0

@@ -109,7 +109,7 @@ Corner closure and the drawn core
 ---------------------------------
 
 A second review read the landed first cut with its measured figures and worked cases by hand. Its
-cases continue the numbering above. DR14 concerns the behavioural model and is covered there.
+cases continue the numbering above.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +166,19 @@ cases continue the numbering above. DR14 concerns the behavioural model and is c
      - startup and its planted fault, stability and openloop at tt_1v20_27 before and after the
        move (figures unchanged but for the closed-loop gain, which now loads out with Rf to the
        virtual ground as in use).
+   * - DR14
+     - The model takes offsets only from the driver and the comparator, but the top-plate switch's
+       charge is the one charge sampled. The first cut's raw codes put the channel's offset near
+       2 LSB, and 20 fC from the switch's NMOS half on 2.3 pF is near 9 mV, so a residue of 6%
+       after cancellation already breaks the 1 LSB agreement.
+     - serious
+     - The model bench's top_step.sp runs driver, DAC, top-plate switch, comparator and the real
+       controller through two track and sample edges and two conversions, and brackets where the
+       decision turns against the sampled value. The model's top-plate step is set from that turn.
+       A transient of the converting channel showed that the comparator's kickback on the floating
+       plate moves the turn by about 2 mV, which a static deck with the comparator idle misses (the
+       note "Model offset at the top plate").
+     - model at every corner (model.agreement_lsb, model.turn_mv).
    * - DR15
      - With a flat bias, slow and hot at 1.14 V becomes the slowest settling case, and the tail
        source's headroom is tightest at ss, 1.14 V and -40 C.

@@ -12,8 +12,14 @@ proc known_loop {gm0 gm_slope} {
     close $handle
     set control [string range $bench [string first "\n.control" $bench] end]
     regsub {\.param gm0=\S+ gm_slope=\S+} $circuit ".param gm0=$gm0 gm_slope=$gm_slope" circuit
-    set deck [makeFile $circuit$control known_loop_[incr ::deck_count].sp]
-    set log [exec ngspice -b $deck 2>@1]
+    # the deck writes its loop-gain table where it runs, so it runs in a folder of its own
+    set work [file join $::here .. build tests stability]
+    file mkdir $work
+    set deck [file join $work known_loop_[incr ::deck_count].sp]
+    set handle [open $deck w]
+    puts -nonewline $handle $circuit$control
+    close $handle
+    set log [exec sh -c {cd "$(dirname "$1")" && ngspice -b "$1"} sh $deck 2>@1]
     set figures {}
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
         dict set figures $name $value

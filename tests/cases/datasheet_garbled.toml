@@ -1,0 +1,5 @@
+[[spec]]
+name = "gain"
+figure = "openloop.gain_db"
+min = sixty
+about = "Open-loop gain"

@@ -109,16 +109,27 @@ with Magic from layout/driver_core.tcl, `make drc lvs pex` run the sign-off's ch
 rules` runs the project's own measurement of two of the kit's rules (LU.b and the space beside wide
 metal) on its GDS. `make crossings` and `make loop_table` run short benches on the schematic at the
 crossings of the supply, temperature and process ranges and at the three corners, and write
-doc/crossings.rst and doc/loop_table.rst. `bash .ci/run` builds everything, runs the tests and then
-`signoff run` on each configuration in signoff/. The targets model, sndr and datasheet stop with a
-message, because those parts are not built yet.
+doc/crossings.rst and doc/loop_table.rst.
+
+`make model CORNER=...` runs the model bench at one corner: the block decks that give the real-number
+model its parameters, the model on the conversion bench's eight levels and on a near-Nyquist tone,
+and the transistor channel on the same levels. `make sndr` runs it at ss_1v14_m40 and prints the
+SNDR. `make linearity` and `make spectrum` run the records too long for CI on the model (a histogram
+over every code and an 8192-point spectrum) with the slow corner's parameters, and write into
+build/model/. `make logic` runs the controller's self-checking testbench around the model and its
+reset test in Icarus, and `make flow` takes the controller through the kit's OpenROAD flow and times
+it. `make datasheet` writes doc/datasheet.rst and its plots from the last sign-off runs, and makes
+those runs first on a fresh machine. `bash .ci/run` builds everything, runs the tests, then `signoff
+run` on each configuration in signoff/, and then `make datasheet`.
 
 ## Tools
 
 The project needs `signoff`, its sign-off command, which judges every row of the specification over
 the corners and mismatch. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failure is on the pending list. It also needs the IHP SG13G2 PDK under $PDK_ROOT, ngspice 45
-with XSPICE d_cosim, Verilator, xschem, Icarus Verilog and tclsh with tcltest.
+with XSPICE d_cosim, Verilator, xschem, Icarus Verilog, tclsh with tcltest and tcllib, Magic, KLayout,
+OpenROAD with Yosys and the OpenROAD flow scripts in $FLOW_HOME, and gnuplot for the datasheet's plots
+(Debian's gnuplot-nox, which `.ci/run` installs).
 
 ## Layout of the repository
 
@@ -128,7 +139,9 @@ with XSPICE d_cosim, Verilator, xschem, Icarus Verilog and tclsh with tcltest.
 | spice/ | driver_core, cdac (typed out by cdac.tcl), channel and the controller's d_cosim wrapper |
 | layout/ | the Magic script that draws driver_core, the rule measurement and the layout picture's script |
 | rtl/ | sar_control and its one-vector wrapper for d_cosim |
-| benches/ | ngspice decks of the sign-off benches, their Tcl measurement procedures, and the crossings configuration |
+| model/ | the real-number model of the channel, its bench, block decks, SNDR and long records |
+| flow/ | the controller's ORFS configuration, constraints and the flow script with its timing |
+| benches/ | ngspice decks of the sign-off benches, their Tcl measurement procedures, the logic testbenches and the crossings configuration |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tcltest cases, the controller's testbench, test inputs (cases/) and planted faults (faults/) |
 | doc/ | design descriptions, the design review table, notes on design failures (notes/) and on tools (tools/) |
