@@ -51,6 +51,11 @@ proc model::flat_deck {path root settings} {
 # a deck in a folder, through the corner's header and the sign-off's netlist
 proc model::write_deck {directory name deck root settings} {
     set body [flat_deck $deck $root $settings]
+    dict for {setting value} $settings {
+        if {![regexp -line -nocase "^\\.param\\s.*\\m$setting\\s*=\\s*[string map {. \\.} $value]\\M" $body]} {
+            error "model: $name.sp has no .param $setting to take $value"
+        }
+    }
     set title [lindex [split $body \n] 0]
     set handle [open [file join $directory $name.sp] w]
     puts $handle $title
@@ -299,12 +304,18 @@ proc model::main {root} {
         set seed $::env(SIGNOFF_SEED)
     }
 
-    # transistors, with the gain code that the conversion deck finds, beside the block decks
+    # The transistor channel converts beside the block decks, which take the gain code of its own
+    # search. A failed deck stops the channel too, so that no simulation outlives the bench.
     set channel [start_channel $root]
-    set log [simulate gain [gain_deck $root] $root {}]
-    set gain_code [parameters::figure [parameters::figures $log] gain_code]
-    puts "gain_code = $gain_code"
-    set parameters [parameters $root $gain_code $::env(SIGNOFF_TEMP)]
+    if {[catch {
+        set log [simulate gain [gain_deck $root] $root {}]
+        set gain_code [parameters::figure [parameters::figures $log] gain_code]
+        puts "gain_code = $gain_code"
+        parameters $root $gain_code $::env(SIGNOFF_TEMP)
+    } parameters options]} {
+        catch {exec kill {*}[pid [lindex $channel 0]]}
+        return -options $options $parameters
+    }
     set log [finish_channel $channel]
     if {[parameters::figure [parameters::figures $log] gain_code] != $gain_code} {
         error "model: the channel's conversion deck found another gain code than gain.sp"

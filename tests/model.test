@@ -203,4 +203,26 @@ test top-plate-two {two conversions give a turn each, in the order sampled} -bod
     lmap turn $turns {format "%.4f %.2f" [dict get $turn sampled] [expr {1e3 * [dict get $turn turn]}]}
 } -result {{0.8900 -1.50} {0.3110 -1.00}}
 
+# decks for the block runs
+test deck-cells {a listed cell's subcircuit is left out, includes are read in, a .param takes its value} -body {
+    source [file join $here .. model model.tcl]
+    set include [makeFile "* levels\n.subckt tgate a b\nr1 a b 1\n.ends\n.subckt level a\nr1 a 0 1\n.ends" deck_include.spice]
+    set deck [makeFile "title line\n.include $include\n.param gain_code=4 level=0.3\nx1 n level\n.end" deck_cells.sp]
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) cells.spice
+    model::write_deck [temporaryDirectory] deck_cells_out $deck /root {gain_code 6}
+    set handle [open [file join [temporaryDirectory] deck_cells_out.sp]]
+    set text [read $handle]
+    close $handle
+    removeFile deck_cells_out.sp
+    list [regexp {subckt tgate} $text] [regexp {subckt level} $text] [regexp -line {^\.param gain_code=6 level=0.3$} $text] \
+        [lindex [split $text \n] 0] [regexp -line {^\.include cells.spice$} $text]
+} -result {0 1 1 {title line} 1}
+
+test deck-setting-missing {a setting that no .param line takes fails} -body {
+    source [file join $here .. model model.tcl]
+    set deck [makeFile "title line\n.param level=0.3\n.end" deck_missing.sp]
+    model::write_deck [temporaryDirectory] deck_missing_out $deck /root {gain_code 6}
+} -returnCodes error -match glob -result {*has no .param gain_code*}
+
 cleanupTests
