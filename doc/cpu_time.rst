@@ -38,3 +38,14 @@ order of the benches in the configuration. The whole sign-off run took 28 minute
 on a clean clone of commit 039ca4f, with the build, the tests and the core's own sign-off, took 33
 minutes against the 30 that CI aims at. A mismatch run of the conversion deck would cost about 12
 CPU minutes a sample and is not made.
+
+The model bench runs the transistor channel's conversion deck in a folder of its own beside its
+block decks, so that each corner takes about as long as one conversion. In the sign-off run that
+``.ci/run`` made on a clean clone of commit 6783920 the channel took 15.9, 16.3 and 15.5 minutes at
+tt_1v20_27, ss_1v14_m40 and ff_1v26_85, and the block decks about 14 minutes, of which 9.6 to 10.0
+are the four conversions of top_step.sp. The logic bench takes seconds and the flow bench about two
+minutes. The spec rows took 30.6 minutes in all. The planted faults then took 11.8 minutes, nearly
+all of it the track-switch fault, whose SNDR row reruns the whole model bench at ss_1v14_m40. With
+the build, the tests, the core's own sign-off and ``make datasheet``, that ``.ci/run`` took 44.6
+minutes against the 30 that CI aims at. The model bench and its fault are what the 14 minutes over
+the aim are spent on.

@@ -78,6 +78,57 @@ missing, short or garbled record fails.
 ``make model CORNER=...`` runs the bench at one corner and ``make sndr`` at ss_1v14_m40, where the
 specification takes the SNDR row.
 
+Results
+-------
+
+The model bench at the three corners of the sign-off run that ``.ci/run`` made on a clean clone of
+commit 6783920 gives the following. The turn is taken back to the
+dummy unit's share, as the model uses it, and SNDR is printed at every corner although the
+specification judges it at ss_1v14_m40 alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_1v20_27
+     - ss_1v14_m40
+     - ff_1v26_85
+   * - gain code, driver gain
+     - 4, -1.996
+     - 1, -1.955
+     - 6, -1.968
+   * - driver noise at the output (.noise estimate)
+     - 0.234 mV
+     - 0.219 mV
+     - 0.255 mV
+   * - comparator noise (.noise estimate)
+     - 0.094 mV
+     - 0.068 mV
+     - 0.122 mV
+   * - attenuation, top-plate step
+     - 0.928, 1.53 mV
+     - 0.934, 6.27 mV
+     - 0.922, -4.09 mV
+   * - turn
+     - -1.65 mV
+     - -6.72 mV
+     - 4.44 mV
+   * - model.agreement_lsb
+     - 1
+     - 1
+     - 1
+   * - model.sndr_db
+     - 56.46 dB
+     - 55.69 dB
+     - 55.78 dB
+
+The SNDR at ss_1v14_m40 meets the specification's 54 dB and misses the stretch row's 56 dB. The
+noise there (0.22 mV from the driver, 0.037 mV of kT/C and 0.07 mV from the comparator at the top
+plate, 0.40 LSB rms together) with quantization leaves about 57.0 dB for a tone 3% under full scale.
+The rest is the track path's lag, whose resistance runs from 92 Ohm at 0.3 V to 147 Ohm at 0.65 V
+at that corner. The model with the same parameters and the lag taken out gives 56.98 dB, and with
+its noise taken out as well 61.61 dB (runs of model/records.tcl's procedures outside the benches).
+
 Long records
 ------------
 
@@ -86,3 +137,22 @@ conversions a code (65536 in all), and gives DNL and INL from the histogram of c
 ``make spectrum`` converts an 8192-point coherent tone at bin 4093 and writes its spectrum. Both take
 the slow corner's parameters from the last sign-off run, or from ``make sndr``, and write into
 build/model/.
+
+Logic bench
+-----------
+
+The logic bench (benches/logic.tcl, a command bench with no corners) runs the controller's RTL around
+the model in Icarus. benches/logic_bench.sv converts 120 column levels drawn from a fixed seed over
+the span, both ends of the span and 10 mV beyond them (where the code must be exactly 0 or 1023),
+levels a quarter of an LSB either side of every boundary 2^j - 1 / 2^j for j = 1 to 9, and a reset
+asserted in cycle 8 of a conversion while clkc is high, after which the outputs must hold their reset
+values and the conversions after release must be right again. Each code is checked against the ideal
+transfer, including the dummy unit's gain of 1023/1024.
+
+The testbench runs twice. The first run puts the model's noise at the specification's ceilings
+(0.25 mV from the driver, 0.2 mV from the comparator) with kT/C of the DAC at 85 C, 0.55 LSB rms at a
+decision, and accepts 3 codes either side (5 sigma rounded up). The second runs without noise and
+accepts the ideal code alone, so that a controller fault worth one LSB shows. logic.failures and
+logic.conversions_checked add the two runs. benches/logic_reset.sv checks the outputs before any
+clock edge, with the clock running and with it stopped at either level, and logic.unknown_outputs
+counts the output bits that were X or Z at any of those checks.
