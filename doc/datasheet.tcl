@@ -628,23 +628,28 @@ proc datasheet::read_codes {path} {
         fail "$path does not start with the header code dnl_lsb inl_lsb"
     }
     set rows [lrange $lines 1 end]
-    set data {}
     if {[llength $rows] != 1022} {
         fail "$path holds [llength $rows] codes, not 1022"
     }
-    set expected 1
+    return [numbered_rows $path $rows code 1]
+}
+
+# rows of three numbers whose first counts up from first, each one named by noun in a failure
+proc datasheet::numbered_rows {path rows noun first} {
+    set data {}
+    set expected $first
     foreach line $rows {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 3} {
-            fail "$path: code $expected has [llength $fields] fields, not 3"
+            fail "$path: $noun $expected has [llength $fields] fields, not 3"
         }
         foreach field $fields {
             if {![string is double -strict $field]} {
-                fail "$path: code $expected holds '$field', which is not a number"
+                fail "$path: $noun $expected holds '$field', which is not a number"
             }
         }
         if {[lindex $fields 0] != $expected} {
-            fail "$path: code [lindex $fields 0] stands where code $expected belongs"
+            fail "$path: $noun [lindex $fields 0] stands where $noun $expected belongs"
         }
         lappend data $fields
         incr expected
@@ -670,24 +675,8 @@ proc datasheet::read_spectrum {path} {
         fail "$path does not start with the header bin frequency_mhz power_dbfs"
     }
     set rows [lrange $lines 1 end]
-    set data {}
-    set expected 0
-    foreach line $rows {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            fail "$path: bin $expected has [llength $fields] fields, not 3"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                fail "$path: bin $expected holds '$field', which is not a number"
-            }
-        }
-        if {[lindex $fields 0] != $expected} {
-            fail "$path: bin [lindex $fields 0] stands where bin $expected belongs"
-        }
-        lappend data $fields
-        incr expected
-    }
+    set data [numbered_rows $path $rows bin 0]
+    set expected [llength $data]
     if {$expected < 3} {
         fail "$path holds fewer than three bins"
     }
