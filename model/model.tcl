@@ -90,26 +90,33 @@ proc model::simulate {name deck root settings} {
     return $log
 }
 
-# The transistor channel runs in a folder of its own beside the block decks, on a thread of its
-# own, because it takes twice as long as all of them.
-proc model::start_channel {root} {
-    set directory [file join $::env(SIGNOFF_DIR) channel]
-    file mkdir $directory
-    file copy -force [file join $::env(SIGNOFF_DIR) .spiceinit] $directory
-    write_deck $directory conversion [file join $root benches conversion.sp] $root {}
-    set command [list sh -c {cd "$1" && exec ngspice -b conversion.sp > conversion.log 2>&1} sh $directory]
-    return [list [open |$command r] [clock seconds] $directory]
+# A deck that runs beside the others, on a thread of its own, in a folder of its own or in the
+# bench's. The transistor channel and top_step.sp each take about as long as all the other decks.
+proc model::start_deck {name deck root settings {folder ""}} {
+    set directory $::env(SIGNOFF_DIR)
+    if {$folder ne ""} {
+        set directory [file join $directory $folder]
+        file mkdir $directory
+        file copy -force [file join $::env(SIGNOFF_DIR) .spiceinit] $directory
+    }
+    write_deck $directory $name $deck $root $settings
+    set command [list sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1} sh $directory $name]
+    return [list [open |$command r] [clock seconds] $directory $name]
 }
 
-proc model::finish_channel {channel} {
-    lassign $channel pipe started directory
-    set log [file join $directory conversion.log]
+proc model::finish_deck {running} {
+    lassign $running pipe started directory name
+    set log [file join $directory $name.log]
     if {[catch {close $pipe} message]} {
-        error "model: ngspice stopped on the channel's conversion.sp ($message), see $log"
+        error "model: ngspice stopped on $name.sp ($message), see $log"
     }
-    check_log conversion $log
-    puts "conversion_seconds = [expr {[clock seconds] - $started}]"
+    check_log $name $log
+    puts "${name}_seconds = [expr {[clock seconds] - $started}]"
     return $log
+}
+
+proc model::stop_deck {running} {
+    catch {exec kill {*}[pid [lindex $running 0]]}
 }
 
 # The conversion deck's own gain search, cut off before its transient, so that the block decks
@@ -215,11 +222,20 @@ proc model::parameters {root gain_code temperature} {
     dict set parameters dac_farad [expr {$dac_pf * 1e-12}]
     dict set parameters kelvin [expr {$temperature + 273.15}]
 
-    # Top plate and comparator as the channel converts. The comparator's threshold on the floating
-    # plate and the top plate's step act together, so the model's comparator turns at zero and its
-    # step puts the turn at the mean of the three conversions after the dummy, each taken back to
-    # the dummy unit's share at vrefn.
-    simulate top_step [file join $root model decks top_step.sp] $root $settings
+    # comparator noise and decision time; its offset on a plate alone is printed for the record
+    set log [simulate comparator [file join $root benches comparator.sp] $root {}]
+    set figures [parameters::figures $log]
+    puts "comparator_plate_offset_mv = [parameters::figure $figures offset_mv]"
+    dict set parameters comparator_noise [expr {1e-3 * [parameters::figure $figures noise_mv]}]
+    dict set parameters comparator_decision_ns [parameters::figure $figures decision_ns]
+    return $parameters
+}
+
+# Top plate and comparator as the channel converts, from the top_step.sp that ran beside the other
+# decks. The comparator's threshold on the floating plate and the top plate's step act together, so
+# the model's comparator turns at zero and its step puts the turn at the mean of the three
+# conversions after the dummy, each taken back to the dummy unit's share at vrefn.
+proc model::top_plate_parameters {parameters} {
     set table [measure::read_table [file join $::env(SIGNOFF_DIR) top_step.txt]]
     set top_plate [parameters::top_plate [parameters::decisions $table]]
     set attenuation [dict get $top_plate attenuation]
@@ -240,13 +256,6 @@ proc model::parameters {root gain_code temperature} {
     dict set parameters dac_attenuation $attenuation
     dict set parameters top_step [expr {-$attenuation * $turn}]
     dict set parameters comparator_offset 0.0
-
-    # comparator noise and decision time; its offset on a plate alone is printed for the record
-    set log [simulate comparator [file join $root benches comparator.sp] $root {}]
-    set figures [parameters::figures $log]
-    puts "comparator_plate_offset_mv = [parameters::figure $figures offset_mv]"
-    dict set parameters comparator_noise [expr {1e-3 * [parameters::figure $figures noise_mv]}]
-    dict set parameters comparator_decision_ns [parameters::figure $figures decision_ns]
     return $parameters
 }
 
@@ -306,17 +315,26 @@ proc model::main {root} {
 
     # The transistor channel converts beside the block decks, which take the gain code of its own
     # search. A failed deck stops the channel too, so that no simulation outlives the bench.
-    set channel [start_channel $root]
+    set channel [start_deck conversion [file join $root benches conversion.sp] $root {} channel]
+    set running [list $channel]
     if {[catch {
         set log [simulate gain [gain_deck $root] $root {}]
         set gain_code [parameters::figure [parameters::figures $log] gain_code]
         puts "gain_code = $gain_code"
-        parameters $root $gain_code $::env(SIGNOFF_TEMP)
+        set top_step [start_deck top_step [file join $root model decks top_step.sp] $root \
+            [dict create gain_code $gain_code]]
+        lappend running $top_step
+        set parameters [parameters $root $gain_code $::env(SIGNOFF_TEMP)]
+        finish_deck $top_step
+        set running [list $channel]
+        top_plate_parameters $parameters
     } parameters options]} {
-        catch {exec kill {*}[pid [lindex $channel 0]]}
+        foreach deck $running {
+            stop_deck $deck
+        }
         return -options $options $parameters
     }
-    set log [finish_channel $channel]
+    set log [finish_deck $channel]
     if {[parameters::figure [parameters::figures $log] gain_code] != $gain_code} {
         error "model: the channel's conversion deck found another gain code than gain.sp"
     }
