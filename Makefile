@@ -40,16 +40,18 @@ mc: all
 	signoff sim $(CONFIG) openloop --corner tt_1v20_27 --samples 30
 	signoff sim $(CONFIG) settling --corner tt_1v20_27 --samples 30
 
-# each block's shortest bench at the crossings of the specification's ranges, on the schematic
-CROSSINGS := ss_1v14_85 ff_1v14_85 ff_wcs_1v20_27 ss_bcs_1v20_27
-SHORT_BENCHES := bias openloop stability ron hold_leak comparator
+# each block's shortest bench at every crossing of the specification's supply and temperature
+# ranges with each process and passives corner, on the extracted core
+PROCESS_CORNERS := tt_1v20_27 ss_1v14_m40 ff_1v26_85 ff_wcs_1v20_27 ss_bcs_1v20_27
+RANGE_POINTS := 85:1.14 85:1.26 -40:1.14 -40:1.26
+SHORT_BENCHES := settling stability openloop noise bias ron hold_leak comparator
+JOBS ?= 3
 crossings: all
-	tclsh benches/crossings.tcl doc/crossings.rst \
-		$(foreach corner,$(CROSSINGS),$(SHORT_BENCHES:%=%:$(corner))) \
-		settling:ss_1v14_85 settling:ff_1v14_85
+	tclsh benches/crossings.tcl --jobs $(JOBS) doc/crossings.rst \
+		$(foreach bench,$(SHORT_BENCHES),$(foreach corner,$(PROCESS_CORNERS),$(RANGE_POINTS:%=$(bench):$(corner):%)))
 
 loop_table: all
-	tclsh benches/crossings.tcl doc/loop_table.rst \
+	tclsh benches/crossings.tcl --schematic doc/loop_table.rst \
 		loop_table:tt_1v20_27 loop_table:ss_1v14_m40 loop_table:ff_1v26_85
 
 test:

@@ -1,22 +1,54 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/crossings.tcl OUTPUT.rst BENCH:CORNER ...
+# usage: tclsh benches/crossings.tcl [--schematic] [--jobs N] OUTPUT.rst BENCH:CORNER[:TEMP:VDD] ...
 
-lassign $argv output
-set runs [lrange $argv 1 end]
+set schematic 0
 set jobs 3
+while {[string match --* [lindex $argv 0]]} {
+    set argv [lassign $argv option]
+    switch -- $option {
+        --schematic {set schematic 1}
+        --jobs {set argv [lassign $argv jobs]}
+        default {
+            puts stderr "crossings: unknown option $option"
+            exit 2
+        }
+    }
+}
+set runs [lassign $argv output]
+if {$output eq "" || [llength $runs] == 0} {
+    puts stderr "usage: tclsh benches/crossings.tcl \[--schematic\] \[--jobs N\] OUTPUT.rst BENCH:CORNER\[:TEMP:VDD\] ..."
+    exit 2
+}
 set failures 0
 
+# the case a run stands for: the corner's process and passives with its own supply and temperature
+proc case_name {corner temp vdd} {
+    if {$temp eq ""} {
+        return $corner
+    }
+    set process [regsub {_[0-9]+v[0-9]+_m?[0-9]+$} $corner ""]
+    return "${process}_[string map {. v} $vdd]_[string map {- m} $temp]"
+}
+
 proc start {run} {
-    lassign [split $run :] bench corner
-    set folder build/crossings/${bench}_$corner
+    lassign [split $run :] bench corner temp vdd
+    set case [case_name $corner $temp $vdd]
+    set folder build/crossings/${bench}_$case
     file delete -force $folder
-    set pipe [open "|signoff sim benches/crossings.toml $bench --corner $corner --samples 0 --out $folder 2>@1"]
+    set command [list signoff sim benches/crossings.toml $bench --corner $corner --samples 0 --out $folder]
+    if {$temp ne ""} {
+        lappend command --at temp=$temp --at vdd=$vdd
+    }
+    if {$::schematic} {
+        lappend command --schematic
+    }
+    set pipe [open "|$command 2>@1"]
     fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list collect $pipe $bench $corner]
+    fileevent $pipe readable [list collect $pipe $bench $corner $case]
     incr ::running
 }
 
-proc collect {pipe bench corner} {
+proc collect {pipe bench corner case} {
     if {[gets $pipe line] >= 0} {
         if {[regexp "^$bench $corner\[^:\]*: (.*)\$" $line - figures]} {
             set pairs {}
@@ -27,17 +59,17 @@ proc collect {pipe bench corner} {
                 lappend pairs $name $value
             }
             foreach {name value} $pairs {
-                dict set ::results $bench $name $corner $value
+                dict set ::results $bench $case $name $value
             }
-            dict set ::done $bench $corner 1
+            dict set ::done $bench $case 1
         }
         return
     }
     if {[eof $pipe]} {
         fconfigure $pipe -blocking 1
-        if {[catch {close $pipe}] || ![dict exists $::done $bench $corner]} {
-            puts stderr "crossings: $bench at $corner printed no figures"
-            lappend ::failed "$bench at $corner"
+        if {[catch {close $pipe}] || ![dict exists $::done $bench $case]} {
+            puts stderr "crossings: $bench at $case printed no figures"
+            lappend ::failed "$bench at $case"
             incr ::failures
         }
         incr ::running -1
@@ -59,29 +91,47 @@ while {$running > 0} {
     vwait tick
 }
 
-set corners [dict create]
+# one table a bench, a row a case in the order given
+set cases [dict create]
 foreach run $runs {
-    lassign [split $run :] bench corner
-    dict lappend corners $bench $corner
+    lassign [split $run :] bench corner temp vdd
+    dict lappend cases $bench [case_name $corner $temp $vdd]
+}
+if {$schematic} {
+    set netlist "on the\nschematic."
+} else {
+    set netlist "on the\nextracted driver core, with the DAC, switches and comparator on the schematic."
 }
 set handle [open $output w]
 set title [string totitle [string map {_ " "} [file rootname [file tail $output]]]]
 puts $handle "$title\n[string repeat = [string length $title]]"
-puts $handle "\nWritten by benches/crossings.tcl from \`\`signoff sim benches/crossings.toml\`\` runs on the"
-puts $handle "schematic. A blank cell is a run that printed no figure, and is counted as a failure."
-dict for {bench names} $results {
-    set columns [dict get $corners $bench]
+puts $handle "\nWritten by benches/crossings.tcl from \`\`signoff sim benches/crossings.toml\`\` runs $netlist"
+puts $handle "A case is named by its process, supply and temperature, with the passives of its process corner"
+puts $handle "unless named (ff_wcs is fast MOS with wcs resistors and capacitors). A blank cell is a figure"
+puts $handle "that the run did not print, and a run that printed none is listed as a failure."
+dict for {bench columns} $cases {
+    set names {}
+    foreach case $columns {
+        if {[dict exists $results $bench $case]} {
+            foreach name [dict keys [dict get $results $bench $case]] {
+                if {$name ni $names} {
+                    lappend names $name
+                }
+            }
+        }
+    }
     set title "Bench $bench"
     puts $handle "\n$title\n[string repeat - [string length $title]]\n"
     puts $handle ".. list-table::\n   :header-rows: 1\n"
-    puts $handle "   * - Figure"
-    foreach corner $columns {
-        puts $handle "     - $corner"
+    puts $handle "   * - Case"
+    foreach name $names {
+        puts $handle "     - $name"
     }
-    dict for {name values} $names {
-        puts $handle "   * - $name"
-        foreach corner $columns {
-            puts $handle "     - [expr {[dict exists $values $corner] ? [dict get $values $corner] : {}}]"
+    foreach case $columns {
+        puts $handle "   * - $case"
+        foreach name $names {
+            set value [expr {[dict exists $results $bench $case $name] ? [dict get $results $bench $case $name] : ""}]
+            puts $handle "     - $value"
         }
     }
 }
