@@ -185,8 +185,7 @@ proc datasheet::read_config {path {root .}} {
     set index 0
     set section top
     set includes {}
-    set specs {}
-    set corners {}
+    set tables [dict create spec {} corner {} bench {} cell {}]
     set current ""
     while {1} {
         skip_space $text index
@@ -197,10 +196,10 @@ proc datasheet::read_config {path {root .}} {
         if {[regexp -start $index -indices {\A\[\[?\s*([A-Za-z0-9_.-]+)\s*\]\]?[ \t]*(?:#[^\n]*)?(?:\n|\Z)} $text whole name]} {
             set header [string range $text {*}$name]
             set index [expr {[lindex $whole 1] + 1}]
-            if {$section in {spec corner}} {
-                lappend ${section}s $current
+            if {$section in {spec corner bench cell}} {
+                dict lappend tables $section $current
             }
-            set section [expr {$header in {spec corner} ? $header : "other"}]
+            set section [expr {$header in {spec corner bench cell} ? $header : "other"}]
             set current [dict create]
             continue
         }
@@ -222,24 +221,30 @@ proc datasheet::read_config {path {root .}} {
                     lappend includes {*}$value
                 }
             }
-            spec - corner {
+            spec - corner - bench - cell {
                 dict set current $key $value
             }
         }
     }
-    if {$section in {spec corner}} {
-        lappend ${section}s $current
+    if {$section in {spec corner bench cell}} {
+        dict lappend tables $section $current
     }
 
     set all_specs {}
     set all_corners {}
+    set all_benches {}
+    set all_cells {}
     foreach include $includes {
         set included [read_config $include $root]
         lappend all_specs {*}[dict get $included specs]
         lappend all_corners {*}[dict get $included corners]
+        lappend all_benches {*}[dict get $included benches]
+        lappend all_cells {*}[dict get $included cells]
     }
-    lappend all_specs {*}$specs
-    lappend all_corners {*}$corners
+    lappend all_specs {*}[dict get $tables spec]
+    lappend all_corners {*}[dict get $tables corner]
+    lappend all_benches {*}[dict get $tables bench]
+    lappend all_cells {*}[dict get $tables cell]
     foreach spec $all_specs {
         foreach key {name figure} {
             if {![dict exists $spec $key]} {
@@ -250,7 +255,35 @@ proc datasheet::read_config {path {root .}} {
             fail "spec row [dict get $spec name] has neither min nor max"
         }
     }
-    return [dict create specs $all_specs corners $all_corners]
+    return [dict create specs $all_specs corners $all_corners benches $all_benches cells $all_cells]
+}
+
+# benches whose deck, with the files that it includes from the project, holds a drawn cell
+proc datasheet::drawn_benches {config root} {
+    set drawn [lmap cell [dict get $config cells] {
+        if {![dict exists $cell layout] || [dict get $cell layout] eq ""} continue
+        dict get $cell name
+    }]
+    set benches {}
+    foreach bench [dict get $config benches] {
+        if {![dict exists $bench deck]} continue
+        set text [deck_text [file join $root [dict get $bench deck]] $root]
+        foreach cell $drawn {
+            if {[regexp "\\m$cell\\M" $text]} {
+                lappend benches [dict get $bench name]
+                break
+            }
+        }
+    }
+    return $benches
+}
+
+proc datasheet::deck_text {path root} {
+    set text [read_text $path]
+    foreach {-> name} [regexp -all -inline -line {^\.include\s+\$ROOT/(\S+)} $text] {
+        append text \n [deck_text [file join $root $name] $root]
+    }
+    return $text
 }
 
 # pending rows: key, then the reason
@@ -378,7 +411,9 @@ proc datasheet::limit_text {spec} {
     return "at most [dict get $spec max]$unit"
 }
 
-proc datasheet::source_of {spec entries default} {
+# A bench labelled schematic that holds a drawn cell simulates its extraction beside the other
+# blocks' schematics, and one labelled configured or layout holds drawn cells alone.
+proc datasheet::source_of {spec entries default {drawn {}}} {
     switch -glob -- [dict get $spec figure] {
         model.* {return model}
         logic.* {return RTL}
@@ -388,11 +423,14 @@ proc datasheet::source_of {spec entries default} {
     if {[llength $labels] == 0} {
         return $default
     }
+    set bench [lindex [split [dict get $spec figure] .] 0]
     set sources {}
     foreach label $labels {
         switch -- $label {
-            schematic - configured {lappend sources transistors}
-            layout {lappend sources "drawn core"}
+            schematic {
+                lappend sources [expr {$bench in $drawn ? "extracted core, other blocks schematic" : "schematic"}]
+            }
+            configured - layout {lappend sources "extracted core"}
             default {fail "row [dict get $spec name] is labelled '$label', which names no known netlist"}
         }
     }
@@ -400,7 +438,7 @@ proc datasheet::source_of {spec entries default} {
 }
 
 # one row of the results table, judged from the values and held against the run's own verdict
-proc datasheet::result_row {spec values corners report pending config_name default_source} {
+proc datasheet::result_row {spec values corners report pending config_name default_source {drawn {}}} {
     set name [dict get $spec name]
     set entries [lmap entry $values {
         if {[dict get $entry row] ne $name} continue
@@ -414,6 +452,7 @@ proc datasheet::result_row {spec values corners report pending config_name defau
     }
     set judged [expr {[dict exists $spec corners] ? [dict get $spec corners] : $corners}]
     set samples [expr {[dict exists $spec samples] ? [dict get $spec samples] : 0}]
+    set conditions [dict exists $spec at]
 
     set cells {}
     set unmeasured {}
@@ -422,15 +461,22 @@ proc datasheet::result_row {spec values corners report pending config_name defau
             lappend cells n/a
             continue
         }
+        # a row with conditions is run at the corner with its own temperature or supply
         set here [lmap entry $entries {
             if {$samples > 0} {
                 if {![string match "$corner sample *" [dict get $entry where]]} continue
+            } elseif {$conditions} {
+                if {![string match "$corner *" [dict get $entry where]]} continue
             } elseif {[dict get $entry where] ne $corner} continue
             dict get $entry value
         }]
         if {[llength $here] == 0} {
             lappend cells "not measured"
             lappend unmeasured $corner
+        } elseif {$conditions && [llength $here] > 1} {
+            set low [number [tcl::mathfunc::min {*}$here]]
+            set high [number [tcl::mathfunc::max {*}$here]]
+            lappend cells "$low to $high ([llength $here] conditions)"
         } elseif {$samples > 0} {
             set low [number [tcl::mathfunc::min {*}$here]]
             set high [number [tcl::mathfunc::max {*}$here]]
@@ -497,7 +543,7 @@ proc datasheet::result_row {spec values corners report pending config_name defau
     }
 
     return [dict create name $name about [dict get $spec about] limit [limit_text $spec] cells $cells \
-        worst $worst_text status $status source [source_of $spec $entries $default_source] \
+        worst $worst_text status $status source [source_of $spec $entries $default_source $drawn] \
         measured [expr {[llength $entries] > 0}]]
 }
 
@@ -891,11 +937,13 @@ proc datasheet::main {arguments} {
         }
     }
     set rows {}
+    set drawn [drawn_benches $config $datasheet_root]
+    set core_drawn [drawn_benches $core_config $datasheet_root]
     foreach spec [dict get $config specs] {
-        lappend rows [result_row $spec $values $corners $report $pending atisar transistors]
+        lappend rows [result_row $spec $values $corners $report $pending atisar "not measured" $drawn]
     }
     foreach spec [dict get $core_config specs] {
-        lappend rows [result_row $spec $core_values $corners $core_report $pending driver_core "drawn core"]
+        lappend rows [result_row $spec $core_values $corners $core_report $pending driver_core "not measured" $core_drawn]
     }
     set model_measured 0
     foreach spec [dict get $config specs] row [lrange $rows 0 [llength [dict get $config specs]]-1] {
@@ -1081,10 +1129,11 @@ proc datasheet::main {arguments} {
         set commit_words "The sign-off run's commit is $commit_how, and the drawn core's run's is $core_commit_how."
     }
     append doc [paragraph "The table gives every row of the specification from the $run_name and the\
-        $core_run_name. $commit_words The channel's benches simulate the extracted driver core with the DAC, switches and\
-        comparator on the schematic, which values.csv labels schematic, or the extracted core alone (the bias\
-        and start-up benches, labelled configured). Both are given as transistors below. The drawn core's row\
-        is simulated on its extraction alone with the DAC load on the schematic. Rows of the model, the RTL and\
+        $core_run_name. $commit_words The From column names the netlist of each figure. The channel's benches\
+        simulate the extracted driver core with the DAC, switches and comparator on the schematic (extracted\
+        core, other blocks schematic), the bias and start-up benches the extracted core alone, and the\
+        comparator, track-switch and hold-leak benches the schematic alone. The drawn core's row is simulated\
+        on its extraction with the DAC load on the schematic. Rows of the model, the RTL and\
         the routed controller come from their own benches. A row that no bench has measured is given as not\
         measured."]
     append doc [paragraph "All noise figures are .noise estimates, because ngspice has no periodic noise analysis."]
@@ -1152,7 +1201,8 @@ proc datasheet::main {arguments} {
             "[number [dict get $curve error_50ns_mv]] mV" "[format %.1f [dict get $curve settle_ns]] ns"]
     }
     append doc [list_table $settling_rows]
-    append doc [figure $settling_png "Error of the worst bit after the track edge, transistors, $run_name. The\
+    append doc [figure $settling_png "Error of the worst bit after the track edge, extracted core with the DAC and switches on\
+        the schematic, $run_name. The\
         dashed lines mark the 0.29 mV limit and the end of the 50 ns track window."]
 
     append doc [heading "Loop gain"]
@@ -1166,7 +1216,8 @@ proc datasheet::main {arguments} {
             "[number [dict get $loop margin_deg]] deg"]
     }
     append doc [list_table $loop_rows]
-    append doc [figure $loop_png "Loop gain and phase in track at 0.6 V output, transistors, $run_name."]
+    append doc [figure $loop_png "Loop gain and phase in track at 0.6 V output, extracted core with the DAC and\
+        switches on the schematic, $run_name."]
 
     append doc [heading Model]
     if {$model_measured} {

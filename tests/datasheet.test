@@ -76,12 +76,41 @@ set report {checks {spec {items {{name gain status pass} {name spread status pas
 test row-met {a row met at every corner, with its worst} -body {
     set row [datasheet::result_row [spec name gain min 66 unit dB] $values $corners $report $pending atisar transistors]
     dict with row {list $cells $worst $status $source}
-} -result {{71.2 72.9 67.3} {67.3 dB (ff_1v26_85)} met transistors}
+} -result {{71.2 72.9 67.3} {67.3 dB (ff_1v26_85)} met schematic}
+
+test row-drawn {a schematic row of a bench that holds a drawn cell says the extraction is in it} -body {
+    set row [datasheet::result_row [spec name gain figure openloop.gain_db min 66 unit dB] $values $corners \
+        $report $pending atisar transistors {stability openloop}]
+    dict get $row source
+} -result {extracted core, other blocks schematic}
+
+test row-configured {a row run on drawn cells alone is the extracted core's} -body {
+    set row [datasheet::result_row [spec name spread min 0.85 max 1.15] $values $corners $report $pending \
+        atisar transistors {}]
+    dict get $row source
+} -result {extracted core}
 
 test row-samples {a mismatch row spans its samples and is missed at the sample over the limit} -body {
     set row [datasheet::result_row [spec name error max 0.29 unit mV samples 3] $values $corners $report $pending atisar transistors]
     dict with row {list $cells $worst $status}
 } -result {{{0.05 to 0.31 (3 samples)} n/a n/a} {0.31 mV (tt_1v20_27 sample 2)} {missed at tt_1v20_27}}
+
+test row-conditions {a row run at its own temperature and supply reads its values at each corner} -body {
+    set hot {}
+    foreach {where value} {{tt_1v20_27 temp=85.0 vdd=1.14} 0.45 {ss_1v14_m40 temp=85.0 vdd=1.14} 0.21
+            {ff_1v26_85 temp=85.0 vdd=1.14} 0.12} {
+        lappend hot [dict create row hot where $where value $value unit mV netlist schematic]
+    }
+    set judged {checks {spec {items {{name hot status fail}}}}}
+    set row [datasheet::result_row [spec name hot max 0.29 unit mV at {temp 85 vdd 1.14}] $hot $corners \
+        $judged {} atisar "not measured"]
+    dict with row {list $cells $worst $status}
+} -result {{0.45 0.21 0.12} {0.45 mV (tt_1v20_27 temp=85.0 vdd=1.14)} {missed at tt_1v20_27}}
+
+test row-conditions-none {values at the corners alone leave a row with conditions unmeasured, against a passing report} -body {
+    datasheet::result_row [spec name gain min 66 unit dB at {temp 85}] $values $corners $report $pending \
+        atisar "not measured"
+} -returnCodes error -match glob -result {*row gain reads 'not measured at tt_1v20_27, ss_1v14_m40, ff_1v26_85'*says pass}
 
 test row-not-measured {a row without values is not measured, with its pending reason, never met} -body {
     set row [datasheet::result_row [spec name sndr figure model.sndr_db min 54 unit dB corners ss_1v14_m40] \
@@ -112,6 +141,17 @@ test config-rows {included rows come first, with their limits and corners} -body
         [dict get [lindex [dict get $config specs] 2] at] \
         [lmap corner [dict get $config corners] {dict get $corner vdd}]
 } -result {{gain sndr spread} ss_1v14_m40 {temp {-40 85} vdd 1.2} {1.2 1.14}}
+
+test config-drawn {a bench holds a drawn cell through the files its deck includes, and only then} -body {
+    set config [datasheet::read_config tests/cases/datasheet_config.toml $root]
+    list [datasheet::drawn_benches $config $root] \
+        [datasheet::drawn_benches [dict merge $config {cells {{name comparator layout comparator.gds}}}] $root] \
+        [datasheet::drawn_benches [dict merge $config {cells {{name cdac}}}] $root]
+} -result {openloop {} {}}
+
+test config-drawn-missing {a deck that is missing fails} -body {
+    datasheet::drawn_benches {benches {{name lost deck benches/nonexistent.sp}} cells {{name driver_core layout core.gds}}} $root
+} -returnCodes error -match glob -result {*nonexistent.sp is missing}
 
 test config-garbled {a value that does not parse fails with its line} -body {
     datasheet::read_config tests/cases/datasheet_garbled.toml $root

@@ -1,7 +1,8 @@
 Controller supply current
 =========================
 
-The plan put the controller at about 30 uA, beside 660 uA of analog current. The flow bench reads
+The specification holds the channel's supply current to 0.8 mA at typical. The channel's transistors
+draw 0.706 mA at tt_1v20_27, so the controller has 94 uA at most. The flow bench reads
 159.7 uA from the routed netlist's power report (191.6 uW at the typical Liberty, 1.2 V and 25 C,
 with 0.0625 transitions a cycle on inputs and internal nets and the clock at 80 MHz). About 65% of
 it is clock power in the 29 flip-flops and the clock tree, which toggle every cycle whether or not

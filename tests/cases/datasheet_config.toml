@@ -14,3 +14,7 @@ min = 0.85
 max = 1.15
 at = {temp = [-40, 85], vdd = 1.2}
 about = "Bias unit against typical"
+
+[[cell]]
+name = "driver_core"
+layout = "build/layout/driver_core.gds"

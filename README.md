@@ -87,8 +87,9 @@ datasheet, doc/datasheet.rst, is generated from the same run by `make datasheet`
 
 The supply row counts the channel's transistors. The routed controller's power report (flow bench,
 typical Liberty at 1.2 V and 25 C, 80 MHz clock) adds an estimate of 0.160 mA beside the 0.706 mA of
-the transistors, 0.87 mA together, which is far above the plan's 30 uA for the controller (note
-"Controller supply current"). The controller's block is 9966 um2 with 166 cells.
+the transistors, 0.87 mA together. That is over the 0.8 mA that the specification allows at
+typical, because the transistors leave the controller only 94 uA (note "Controller supply
+current"). The controller's block is 9966 um2 with 166 cells.
 
 The drawn core (`signoff run signoff/driver_core.toml`) passes DRC and LVS (80 devices, 10 ports),
 and its phase margin on the extracted netlist with the DAC load is 61.7 degrees at ff_1v26_85, the
