@@ -49,3 +49,38 @@ all of it the track-switch fault, whose SNDR row reruns the whole model bench at
 the build, the tests, the core's own sign-off and ``make datasheet``, that ``.ci/run`` took 44.6
 minutes against the 30 that CI aims at. The model bench and its fault are what the 14 minutes over
 the aim are spent on.
+
+Attempts to shorten the runs
+----------------------------
+
+The sign-off run is bound by CPU time, not by the order of its runs. The 30 settling samples fill the
+8 cores for about 13 minutes, and the three conversions and the three model benches then fill them
+again for about 16 minutes, of which the model bench's own transistor conversion is the longest
+part. Each attempt below changed one deck that ``signoff sim`` had written for the landed design
+(commit 558bcbc) and ran it alone on an idle core, against the same deck unchanged. Every change
+but the last moved a figure or took longer, so only the last was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Change
+     - Time of one run
+     - Effect on the figures
+   * - ``xtrtol=7``, which keeps trtol at 7 when the controller's XSPICE devices are present
+       (ngspice otherwise lowers it to 1 for the whole circuit)
+     - conversion at tt_1v20_27 from 7.1 to 4.7 min
+     - one code moves (157 to 156 at 0.404 V). The top-plate turn of top_step.sp at ff_1v26_85 moves
+       from 4.44 to 4.05 mV, and the model's agreement there from 1 to 2 LSB
+   * - the DAC's units of a bit as one cap_cmim instance with m=2^k
+     - conversion from 7.1 to 14.0 min
+     - none read, because it was slower
+   * - settling deck with its largest step raised from 0.1 to 0.5 ns
+     - 1.7 to 0.85 min
+     - error at 50 ns at ff_1v26_85 from 0.0661 to 0.0530 mV, at ss_1v14_m40 from 0.1927 to 0.1901 mV
+   * - the same with 0.2 ns
+     - about a quarter shorter
+     - 0.0661 to 0.0651 mV at ff_1v26_85, 4.843 to 4.872 mV at 40 ns
+   * - top_step.sp beside the other block decks of the model bench
+     - block decks from 6.3 to 4.5 min at ff_1v26_85 (top_step.sp alone)
+     - none. The channel's conversion (7.3 min there) still sets the bench's length
