@@ -15,7 +15,7 @@ xtrack0 vdd vss out bottom on tgate wn=0.15u wp=0.3u l_n=0.3u l_p=0.13u ngn=1 ng
 .ends
 
 .subckt top_switch vdd vss top vcm on
-xsample vdd vss top vcm on tgate wn=64u wp=128u l_n=0.3u l_p=0.13u ngn=16 ngp=32 wd=4u
+xsample vdd vss top vcm on tgate wn=16u wp=32u l_n=0.3u l_p=0.13u ngn=4 ngp=8 wd=1u
 .ends
 
 vdd vdd 0 {vdd}

@@ -233,14 +233,17 @@ bank is 18.5 Ohm (peak 19.8 Ohm) and the top-plate leakage 0.39 nA. Cold is the 
 Top-plate switch
 ----------------
 
-The top-plate switch is one ``tgate`` of the MSB's size (wn 64 um, wp 128 um) between the top plate and
-vcm. It always opens at vcm, so its resistance adds a constant delay to tracking and no distortion,
-and its charge is the only one that is sampled. A switch wide enough to bring the series path below
-140 Ohm at the sizing corner would inject about three times the charge, and the cancellation between
-its NMOS and PMOS halves differs from corner to corner, so the code offset would spread with it. The
-series path is therefore 240 Ohm at ss_1v14_m40, which adds about 0.35 ns to the tracking time
-constant. Its leakage of 0.52 nA at ff_1v26_85, with 0.1 V across, moves the floating top plate by 0.03 mV over a
-conversion.
+The top-plate switch is one ``tgate`` of a quarter of the MSB's size (wn 16 um, wp 32 um) between the
+top plate and vcm. It always opens at vcm, so its resistance adds a constant delay to tracking and no
+distortion, and its charge is the only one that is sampled. That charge divides between vcm and the
+top plate, whose path to ground runs through the DAC and the track path, and the track path's R_on
+peaks at mid-span. At the MSB's size the top plate's step therefore moved with the sampled value by
+about 0.55 mV between mid-span and either end at every corner, a bow of about an LSB in the code.
+Carried into the model as a parabola in the sampled value, it took the SNDR at ss_1v14_m40 from 56.05
+to 53.48 dB. At a quarter of the size the turn of top_step.sp at ss_1v14_m40 reads -1.359, -1.376 and
+-1.397 mV at 0.84, 0.65 and 0.34 V, flat within the deck's resolution, against -7.22, -6.65 and
+-7.26 mV before (both from top_step.sp at the three levels of the model bench, on the design with the
+class-AB driver). The figures of the ron bench above are for the MSB-sized switch.
 
 Reference switch
 ----------------

@@ -1050,7 +1050,7 @@ xtrack0 vdd vss out bot0 track tgate wn=0.15u wp=0.3u l_n=0.3u l_p=0.13u ngn=1 n
 xref0 vdd vss bot0 vrefp vrefn track b0 dac_switch wp=0.15u wn=0.15u ngp=1 ngn=1 wd=0.3u
 
 * top-plate switch: sample falls before track, so the charge is sampled on the bottom plates
-xsample vdd vss top vcm sample tgate wn=64u wp=128u l_n=0.3u l_p=0.13u ngn=16 ngp=32 wd=4u
+xsample vdd vss top vcm sample tgate wn=16u wp=32u l_n=0.3u l_p=0.13u ngn=4 ngp=8 wd=1u
 
 * wire estimates
 cwire_out out vss 40f

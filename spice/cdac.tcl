@@ -37,8 +37,11 @@ for {set bit 9} {$bit >= 0} {incr bit -1} {
         ngp=[fingers $refp] ngn=[fingers $refn] wd=[um $refd]"
 }
 
+# The top-plate switch's charge divides against the track path, whose R_on peaks at mid-span, so
+# at the MSB's size it bowed the code by about an LSB over the span. A quarter of it leaves the
+# step flat, and its larger resistance at vcm only delays the tracking.
 puts "\n* top-plate switch: sample falls before track, so the charge is sampled on the bottom plates"
-puts "xsample vdd vss top vcm sample tgate wn=64u wp=128u l_n=0.3u l_p=0.13u ngn=16 ngp=32 wd=4u"
+puts "xsample vdd vss top vcm sample tgate wn=16u wp=32u l_n=0.3u l_p=0.13u ngn=4 ngp=8 wd=1u"
 
 puts "\n* wire estimates"
 puts "cwire_out out vss 40f"
