@@ -32,10 +32,11 @@ Blocks
      - R(v) and C (track_path.sp, the admittance of the DAC in track from out to vcm at 20 MHz, from
        0.3 to 0.9 V), C_dac (dac_cap.sp, from the top plate's AC current), the corner's temperature
    * - dac_model (model/dac.sv)
-     - v_top = vcm + step + a (v_pattern - v_s + (v_s - vrefn)/1024), with
-       v_pattern = vrefn + (vrefp - vrefn) b/1024 (binary weights). The last term is the dummy unit,
+     - v_top = vcm + step(v_s) + a (v_pattern - v_s + (v_s - vrefn)/1024), with
+       v_pattern = vrefn + (vrefp - vrefn) b/1024 (binary weights) and
+       step(v_s) = s0 + s1 (v_s - vcm) + s2 (v_s - vcm)^2. The last term is the dummy unit,
        which holds vrefn while the other units sample.
-     - a and step (top_step.sp)
+     - a and s0 to s2 (top_step.sp at three column levels)
    * - comparator_model (model/comparator.sv)
      - comp = (v_top - vcm - offset + sigma n > 0) at the rising edge of clkc, after the decision time
      - sigma and the decision time (benches/comparator.sp). The offset is zero, because the step
@@ -47,11 +48,13 @@ kT/C is added once at the DAC, so the track switches' share is not counted twice
 
 The top plate's step and the comparator's turn are taken together. top_step.sp runs the driver
 core, the DAC, the top-plate switch, the comparator and the controller through d_cosim for a dummy
-conversion and three conversions a third of an LSB apart at 0.27 V. At every decision the deck
-records the top plate against vcm, the pattern and the sampled value, and the last decisions of each
-conversion bracket the difference between pattern and sampled value at which the decision turns.
-The model's step puts its turn at the mean of the three, each taken back to the dummy unit's share.
-The note "Model offset at the top plate" gives the reasons and the runs.
+conversion and three conversions a third of an LSB apart. At every decision the deck records the top
+plate against vcm, the pattern and the sampled value, and the last decisions of each conversion
+bracket the difference between pattern and sampled value at which the decision turns. The model
+bench runs the deck at three column levels (0.175, 0.27 and 0.43 V, about 0.84, 0.66 and 0.34 V at
+the DAC) side by side, takes the mean turn of the three conversions at each, back to the dummy
+unit's share, and the model's step is the parabola that puts the turn there at each level. The
+note "Model offset at the top plate" gives the reasons and the runs.
 
 Model bench
 -----------

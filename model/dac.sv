@@ -12,9 +12,13 @@ module dac_model (
   real vrefn = 0.3;
   real vcm = 0.6;
 
-  // C_dac / (C_dac + C_top), and the top plate's step when its switch opens
+  // C_dac / (C_dac + C_top), and the top plate's step when its switch opens, a parabola in the
+  // sampled value about vcm
   real attenuation = 1.0;
   real top_step = 0.0;
+  real top_step_slope = 0.0;
+  real top_step_curve = 0.0;
+  real step;
 
   initial begin
     void'($value$plusargs("vrefp=%f", vrefp));
@@ -22,6 +26,8 @@ module dac_model (
     void'($value$plusargs("vcm=%f", vcm));
     void'($value$plusargs("dac_attenuation=%f", attenuation));
     void'($value$plusargs("top_step=%f", top_step));
+    void'($value$plusargs("top_step_slope=%f", top_step_slope));
+    void'($value$plusargs("top_step_curve=%f", top_step_curve));
   end
 
   // binary weights and one dummy unit on vrefn
@@ -33,7 +39,8 @@ module dac_model (
   // top plate's charge balance, a gain of 1023/1024 from the sampled value to the pattern.
   always @(b or sampled or track) begin
     bottom_mean = pattern_volts(b);
-    top = vcm + top_step + attenuation * (pattern_volts(b) - sampled + (sampled - vrefn) / 1024.0);
+    step = top_step + top_step_slope * (sampled - vcm) + top_step_curve * (sampled - vcm) ** 2;
+    top = vcm + step + attenuation * (pattern_volts(b) - sampled + (sampled - vrefn) / 1024.0);
   end
 
 endmodule

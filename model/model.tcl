@@ -10,6 +10,10 @@ source [file join $model_root model sndr.tcl]
 namespace eval model {
     variable cells {driver_core tgate dac_switch comparator}
     variable sources {noise_source.sv driver.sv track.sv dac.sv comparator.sv channel.sv model_bench.sv}
+
+    # column levels of top_step.sp, near both ends of the span and in its middle, away from the
+    # major carries at every corner's gain code
+    variable top_levels {high 0.175 middle 0.27 low 0.43}
 }
 
 # The deck with its includes read in and $ROOT put in. Subcircuits of the listed cells are left out,
@@ -111,7 +115,8 @@ proc model::finish_deck {running} {
         error "model: ngspice stopped on $name.sp ($message), see $log"
     }
     check_log $name $log
-    puts "${name}_seconds = [expr {[clock seconds] - $started}]"
+    set label [expr {$directory eq $::env(SIGNOFF_DIR) ? $name : [file tail $directory]}]
+    puts "${label}_seconds = [expr {[clock seconds] - $started}]"
     return $log
 }
 
@@ -231,30 +236,52 @@ proc model::parameters {root gain_code temperature} {
     return $parameters
 }
 
-# Top plate and comparator as the channel converts, from the top_step.sp that ran beside the other
-# decks. The comparator's threshold on the floating plate and the top plate's step act together, so
-# the model's comparator turns at zero and its step puts the turn at the mean of the three
-# conversions after the dummy, each taken back to the dummy unit's share at vrefn.
+# Top plate and comparator as the channel converts, from top_step.sp run at three column levels
+# beside the other decks. The comparator's threshold on the floating plate and the top plate's step
+# act together, so the model's comparator turns at zero and its step puts the turn, at each level,
+# at the mean of the three conversions after the dummy, each taken back to the dummy unit's share at
+# vrefn. The turn moves with the level by up to an LSB, because the top-plate switch's charge
+# divides against the track path, whose R_on peaks at mid-span, so the step is a parabola in the
+# sampled value through the three levels.
 proc model::top_plate_parameters {parameters} {
-    set table [measure::read_table [file join $::env(SIGNOFF_DIR) top_step.txt]]
-    set top_plate [parameters::top_plate [parameters::decisions $table]]
-    set attenuation [dict get $top_plate attenuation]
-    set turns [dict get $top_plate turns]
-    if {[llength $turns] != 4} {
-        error "model: top_step.sp gave [llength $turns] conversions, expected 4"
+    variable top_levels
+    set levels {}
+    set steps {}
+    set attenuations {}
+    foreach name [dict keys $top_levels] {
+        set table [measure::read_table [file join $::env(SIGNOFF_DIR) top_$name top_step.txt]]
+        set top_plate [parameters::top_plate [parameters::decisions $table]]
+        set attenuation [dict get $top_plate attenuation]
+        set turns [dict get $top_plate turns]
+        if {[llength $turns] != 4} {
+            error "model: top_step.sp at the $name level gave [llength $turns] conversions, expected 4"
+        }
+        set turn 0.0
+        set level 0.0
+        foreach conversion [lrange $turns 1 end] {
+            set sampled [dict get $conversion sampled]
+            set label [string map {. v} [format %.4f $sampled]]
+            puts "turn_${label}_mv = [expr {1e3 * [dict get $conversion turn]}]"
+            puts "turn_bracket_${label}_mv = [expr {1e3 * [dict get $conversion bracket]}]"
+            set turn [expr {$turn + ([dict get $conversion turn] + ($sampled - 0.3) / 1024.0) / 3.0}]
+            set level [expr {$level + $sampled / 3.0}]
+        }
+        puts "turn_${name}_mv = [expr {1e3 * $turn}]"
+        puts "turn_${name}_level_v = $level"
+        puts "top_step_fit_${name}_mv = [expr {1e3 * [dict get $top_plate top_step]}]"
+        lappend levels $level
+        lappend steps [expr {-$attenuation * $turn}]
+        lappend attenuations $attenuation
     }
-    set turn 0.0
-    foreach conversion [lrange $turns 1 end] {
-        set sampled [dict get $conversion sampled]
-        set name [string map {. v} [format %.4f $sampled]]
-        puts "turn_${name}_mv = [expr {1e3 * [dict get $conversion turn]}]"
-        puts "turn_bracket_${name}_mv = [expr {1e3 * [dict get $conversion bracket]}]"
-        set turn [expr {$turn + ([dict get $conversion turn] + ($sampled - 0.3) / 1024.0) / 3.0}]
+    lassign [parameters::polynomial $levels $steps 2 0.6] step slope curve
+    set sum 0.0
+    foreach attenuation $attenuations {
+        set sum [expr {$sum + $attenuation}]
     }
-    puts "turn_mv = [expr {1e3 * $turn}]"
-    puts "top_step_fit_mv = [expr {1e3 * [dict get $top_plate top_step]}]"
-    dict set parameters dac_attenuation $attenuation
-    dict set parameters top_step [expr {-$attenuation * $turn}]
+    dict set parameters dac_attenuation [expr {$sum / [llength $attenuations]}]
+    dict set parameters top_step $step
+    dict set parameters top_step_slope $slope
+    dict set parameters top_step_curve $curve
     dict set parameters comparator_offset 0.0
     return $parameters
 }
@@ -301,6 +328,7 @@ proc model::middle_level {parameters} {
 }
 
 proc model::main {root} {
+    variable top_levels
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP PDK_ROOT} {
         if {![info exists ::env($name)]} {
             error "model: $name is not set"
@@ -321,11 +349,16 @@ proc model::main {root} {
         set log [simulate gain [gain_deck $root] $root {}]
         set gain_code [parameters::figure [parameters::figures $log] gain_code]
         puts "gain_code = $gain_code"
-        set top_step [start_deck top_step [file join $root model decks top_step.sp] $root \
-            [dict create gain_code $gain_code]]
-        lappend running $top_step
+        set top_steps {}
+        dict for {name level} $top_levels {
+            lappend top_steps [start_deck top_step [file join $root model decks top_step.sp] $root \
+                [dict create gain_code $gain_code level $level] top_$name]
+        }
+        lappend running {*}$top_steps
         set parameters [parameters $root $gain_code $::env(SIGNOFF_TEMP)]
-        finish_deck $top_step
+        foreach top_step $top_steps {
+            finish_deck $top_step
+        }
         set running [list $channel]
         top_plate_parameters $parameters
     } parameters options]} {

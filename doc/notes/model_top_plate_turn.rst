@@ -54,3 +54,17 @@ agreement with the transistors.
    * - the same as the second, with the dummy unit term in the model
      - 1 LSB at tt_1v20_27 and ff_1v26_85, 2 LSB at ss_1v14_m40
      - the second's parameters, model run again outside the benches
+
+The turn also moves with the level. top_step.sp run at column levels of 0.175, 0.27 and 0.43 V (about
+0.84, 0.66 and 0.34 V at the DAC) gave 4.81, 4.29 and 4.85 mV at ff_1v26_85, -7.22, -6.65 and
+-7.26 mV at ss_1v14_m40 and -1.37, -1.79 and -1.53 mV at tt_1v20_27 (model bench runs of the
+three-level deck with the class-AB driver of its note, whose output stage does not enter the
+turn). Both ends differ from the middle by up to 0.6 mV, an LSB, which was the bow of the codes
+against the transistors (1001 and 28 against 1003 and 30 at ff_1v26_85). The top-plate switch's
+charge divides against the DAC and the track path, whose R_on peaks at mid-span. Taken into the
+model as a parabola, the bow brought the agreement to 0 and 1 LSB, and took the model's SNDR at
+ss_1v14_m40 from 56.05 to 53.48 dB, under the specification's 54 dB. The top-plate switch at a
+quarter of the MSB's size leaves the turn flat, -1.359, -1.376 and -1.397 mV at ss_1v14_m40
+(top_step.sp at the same three levels, run outside the benches), so the model keeps the parabola
+and the DAC the smaller switch (the switch sizing description).
+
