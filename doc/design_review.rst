@@ -191,3 +191,113 @@ cases continue the numbering above.
      - minor
      - The planted layout fault is a missing via in the string.
      - lvs of driver_core with its planted fault.
+
+Operating range and margin
+--------------------------
+
+A third review read the plan for the whole operating range with the design as it stood and worked
+cases by hand. Its cases continue the numbering above. The first class-AB drive of M7 for DR18 was
+then read by a reviewer who had no part in it, who ran 14 simulations on a copy of the extracted
+core with the change added by hand, and those cases (R4 onwards) follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - DR17
+     - A switched-capacitor resistor in the beta multiplier carries no current at a DC operating
+       point, so only a parallel rppd sets the bias there. For it to move gm by under 2% it may
+       carry at most a fifth of the conductance, and the operating point's current is then about
+       4% of the running value. The phase margin, DC gain and noise rows, all taken at an
+       operating point, would be judged at that bias.
+     - serious
+     - The bias stays rppd.
+     - stability, openloop and noise at every corner.
+   * - DR18
+     - At slow devices, 1.14 V and 85 C the error decays with about 7.6 ns, so linear settling alone
+       needs a crossover near 26.5 MHz there, while the noise at ff_1v26_85 holds the crossover
+       near 28 MHz. That window of about 1.06 is narrower than the loop's spread of 1.25 between
+       the two hot cases, most of which is the cmim corner of Cc.
+     - serious
+     - The time must come from the output stage, by a class-AB drive of M7 that sources a rising
+       step's charge and adds its gm to gm6 at the second pole. A row of the project's own holds
+       settling at 1.14 V and 85 C at every process corner, and stays pending until met. The first
+       attempt, a capacitor from out1 to M7's gate, met the row and failed review (R4 and R6), so
+       the design is unchanged (the note "Class-AB drive of the output source").
+     - settling_1v14_85 at every corner, driver_noise at every corner, ``make crossings``.
+   * - DR19
+     - A constant-gm bias brings the cold slow corner back to 0.73 times the typical current,
+       where the second stage's current less the string's falls from 273 to 209 uA, which the
+       first cut showed settling at 57 ns. Restoring it needs about 490 uA in M7, and the
+       channel's transistors would then take 0.79 of the 0.8 mA before the controller. It also
+       brings back 1.34 times the current at ff_1v26_85, where the first cut lost its DC gain.
+     - serious
+     - No constant-gm bias. The cold corner's slew comes from the class-AB drive.
+     - supply_current, settling at ss_1v14_m40.
+   * - DR20
+     - A triode NMOS for Rz at out1 needs its gate near 1.5 V at ss, 1.14 V and -40 C, above the
+       supply. A long device that fits adds about 15 pF of channel, a distributed RC with its
+       corner under the crossover, and if it cuts off Cc is disconnected.
+     - serious
+     - Rz stays rppd.
+     - phase_margin at every corner.
+   * - DR21
+     - A bootstrapped track switch whose boost capacitor is charged to the supply lifts the gate to
+       2.16 V at 0.9 V and 1.26 V, and its discharge cascode then sees about 1.45 V against the
+       kit's 1.32 V. Capping the gate at 1.32 V leaves 0.42 V of Vgs at 0.9 V, so the switch opens
+       at the top of the span.
+     - serious
+     - The boost capacitor is charged to about 1.0 V from a reference, and reset holds track low
+       until it is charged.
+     - not yet in place, because the bootstrapped switch is not built. Its bench will print every
+       device's largest terminal voltage at ff, 1.26 V.
+   * - R4
+     - The settling bench takes its final value 300 ns after the edge. With M7's gate coupled to
+       out1 through CB and held by 300 kOhm, the output drifts for microseconds, so at ff_1v26_85
+       the bench read 0.125 mV on the falling step where the error against the value after 7 us
+       is 0.191 mV, and a rising step after 7 us at the bottom of the span read 0.332 mV at ss,
+       1.14 V and 85 C.
+     - serious
+     - The coupled gate was not taken. A driver with a time constant longer than the track window
+       needs a settling bench that holds each level for five of them and takes the final value
+       after as long.
+     - the reviewer's long-track deck on the hand-edited core. No bench of the project yet, because
+       the design has no such time constant.
+   * - R5
+     - The gate's time constant is 2.6 to 3.9 us, not 1.4 us, because the loop moves out1 against
+       the gate as it relaxes and multiplies CB by about 1 + gm7/gm6. After power-up at
+       ss_1v14_m40 the core's supply current is 0.455 mA at 1 us and 0.684 mA at 10 us against
+       0.699 mA, while the start-up row covers the bias alone.
+     - minor
+     - As R4. A wake-up time would have to be stated and benched.
+     - the reviewer's power-up deck on the hand-edited core.
+   * - R6
+     - A column outside the span for 7 us pins out1 and moves the coupled gate by about 110 mV. Back
+       in the span, the error at 50 ns is 7.5 mV at ff_1v26_85 and the output takes 3.67 us to come
+       within 0.29 mV, against 48 ns with the class-A source.
+     - serious
+     - As R4. A class-AB control coupled at DC has no such memory. A bench of recovery from a
+       column outside the span comes with it.
+     - the reviewer's overload deck on the hand-edited core.
+   * - R7
+     - At slow MOS with bcs passives and 85 C the open-loop gain is 64.0 dB at 1.14 V and 63.6 dB
+       at 1.26 V, and the driver noise 0.256 mV, on the landed design, against 66 dB and 0.25 mV.
+       The driver description said the gain held at every crossing.
+     - serious
+     - Listed in signoff/pending and in the driver description. The bias unit is 1.18 to 1.21
+       times typical there, because it goes as the inverse of the rppd sheet, which the pending
+       row on the bias's passives covers.
+     - ``make crossings``.
+   * - R8
+     - The change's figures came from the old layout's wiring with M7 at 45 fingers, while the
+       redraw has 44, and the 58 segments of R1 add 57 floating rppd body nets to the 39 of the
+       pending row.
+     - minor
+     - Every figure of a change is taken on its own extraction. The redraw is not landed.
+     - the drawn variant's runs in the class-AB note.
+

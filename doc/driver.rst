@@ -200,22 +200,63 @@ at tt_1v20_27. The cold-corner and hot-corner settling notes give the attempts t
 the filtered bias line as drawn.
 
 The crossings runs (``make crossings``, doc/crossings.rst) take each block's shortest bench on the
-schematic to slow and hot at 1.14 V, fast and hot at 1.14 V, and the passives against the
-transistors at 1.2 V and 27 C. Every block still works there, with three misses:
+extracted core to every crossing of 1.14 and 1.26 V with -40 and 85 C, at tt, ss and ff with their own
+passives and at fast MOS with wcs passives and slow MOS with bcs passives. The table of commit acb1b01
+has these misses, all on the pending list:
 
-- Settling at ss, 1.14 V and 85 C reads 0.895 mV at 50 ns (settled at 58.6 ns). The bias unit is
-  0.95 times typical and the crossover falls to 22 MHz, the lowest of any case, because slow devices and
-  the hot corner's lower unit current meet. Every lever that speeds it takes the phase margin at
-  ff_1v26_85 under its row (the slow and hot settling note). This case is on the pending list.
-- The bias unit is 0.79 times typical with fast MOS and wcs passives and 1.33 times with slow MOS
-  and bcs passives, outside the 15 percent that the project's own row holds at the three corners,
-  because both shares of the unit go as the inverse of the rppd sheet resistance (about 10 percent
-  from bcs to wcs) and the CTAT share's Vgs follows the NMOS threshold (-13 and +19 percent at
-  27 C). A CTAT share from a bipolar Vbe would take the threshold out. This is on the pending list.
-- The comparator's offset reaches 1.45 mV at ff, 1.14 V and 85 C, which the endpoint trim removes.
+- Settling misses at every hot case but slow MOS with bcs passives: 0.455 and 0.427 mV at tt, 0.582
+  and 0.427 mV at ss (1.14 and 1.26 V), 0.375 mV at ff at 1.14 V, and 2.741 and 1.428 mV at fast MOS
+  with wcs passives, where the bias unit falls to 0.69 times typical and the crossover to 18.4 MHz.
+  The rising step slews on M7's fixed current and rings, and the slow-hot falling step decays with
+  about 8 ns. The case at 1.14 V and 85 C is the row settling_1v14_85 at each corner. The class-A
+  levers (the slow and hot settling note) and a class-AB drive through a capacitor (the class-AB
+  note) were tried.
+- At slow MOS with bcs passives and 85 C the open-loop gain is 64.0 dB at 1.14 V and 63.6 dB at
+  1.26 V, and the driver noise 0.256 mV. The bias unit is 1.18 to 1.21 times typical there.
+- The bias unit spans 0.69 to 1.41 times typical, outside the 15 percent that the project's own row
+  holds at the three corners, because both shares of the unit go as the inverse of the rppd sheet
+  resistance and the CTAT share's Vgs follows the NMOS threshold. A CTAT share from a bipolar Vbe
+  would take the threshold out.
 
-The open-loop gain stays above 66 dB at every crossing (67.1 dB at ff, 1.14 V and 85 C), and the
-phase margin above 66 degrees.
+Every cold case settles within 0.15 mV but ss_1v14_m40 (0.193 mV) and fast MOS with wcs passives
+(0.129 mV at 1.14 V). The phase margin is at least 61.7 degrees (ff_1v26_85) at every crossing, and
+the comparator's offset reaches 1.45 mV at ff, 1.14 V and 85 C, which the endpoint trim removes.
+
+Margins
+-------
+
+The project holds the driver to design targets inside the specification's rows at the three
+corners on the extracted core. Figures are from the sign-off run of commit 6783920 (the run that the
+README names) and, for the error from 45 ns, from ``signoff sim signoff/atisar.toml settling`` at
+each corner on commit 558bcbc, whose settle_ns is the last time that either step's worst bit is
+outside 0.29 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - tt_1v20_27
+     - ss_1v14_m40
+     - ff_1v26_85
+   * - Phase margin at least 63 deg
+     - 73.6 deg
+     - 85.4 deg
+     - 61.7 deg, missed
+   * - Driver noise at most 0.24 mV
+     - 0.225 mV
+     - 0.194 mV
+     - 0.248 mV, missed
+   * - Error inside 0.29 mV from 45 ns, both steps
+     - from 35.5 ns
+     - from 46.9 ns, missed
+     - from 48.9 ns, missed
+   * - DC gain at least 67 dB
+     - 71.2 dB
+     - 72.9 dB
+     - 67.3 dB
+
+The class-AB drive of the class-AB note reached 61.96 degrees, 0.246 mV and 44.4 ns at ff_1v26_85 on
+its drawn core. The misses stand on the pending list as driver_margins.
 
 Mismatch
 --------
