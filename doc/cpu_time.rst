@@ -40,23 +40,24 @@ minutes against the 30 that CI aims at. A mismatch run of the conversion deck wo
 CPU minutes a sample and is not made.
 
 The model bench runs the transistor channel's conversion deck in a folder of its own beside its
-block decks, so that each corner takes about as long as one conversion. In the sign-off run that
-``.ci/run`` made on a clean clone of commit 6783920 the channel took 15.9, 16.3 and 15.5 minutes at
-tt_1v20_27, ss_1v14_m40 and ff_1v26_85, and the block decks about 14 minutes, of which 9.6 to 10.0
-are the four conversions of top_step.sp. The logic bench takes seconds and the flow bench about two
-minutes. The spec rows took 30.6 minutes in all. The planted faults then took 11.8 minutes, nearly
-all of it the track-switch fault, whose SNDR row reruns the whole model bench at ss_1v14_m40. With
-the build, the tests, the core's own sign-off and ``make datasheet``, that ``.ci/run`` took 44.6
-minutes against the 30 that CI aims at. The model bench and its fault are what the 14 minutes over
-the aim are spent on.
+block decks, and top_step.sp at three column levels side by side, so that each corner takes about as
+long as one conversion. In the sign-off run that ``.ci/run`` made on a clean clone of commit d2a68a2
+the channel took 15.7, 16.2 and 15.7 minutes at tt_1v20_27, ss_1v14_m40 and ff_1v26_85, and the
+three top_step.sp runs about 12.2 minutes together. The logic bench takes seconds and the flow bench
+about two minutes. The spec rows took 24.4 minutes in all, and the planted faults 8.0 minutes,
+nearly all of it the track-switch fault, whose SNDR row reruns the whole model bench at
+ss_1v14_m40. With the build, the tests, the core's own sign-off and ``make datasheet``, that
+``.ci/run`` took 34.1 minutes against the 30 that CI aims at. The run of commit 6783920 took 44.6
+minutes, with the spec rows at 30.6 and the faults at 11.8 minutes, when the block decks of the
+model bench ran one after another and the DAC's top-plate switch was of the MSB's size.
 
 Attempts to shorten the runs
 ----------------------------
 
-The sign-off run is bound by CPU time, not by the order of its runs. The 30 settling samples fill the
-8 cores for about 13 minutes, and the three conversions and the three model benches then fill them
-again for about 16 minutes, of which the model bench's own transistor conversion is the longest
-part. Each attempt below changed one deck that ``signoff sim`` had written for the landed design
+The sign-off run is bound by CPU time, not by the order of its runs. In the run of 6783920 the 30
+settling samples filled the 8 cores for about 13 minutes, and the three conversions and the three
+model benches then filled them again for about 16 minutes, of which the model bench's own transistor
+conversion was the longest part. Each attempt below changed one deck that ``signoff sim`` had written for the landed design
 (commit 558bcbc) and ran it alone on an idle core, against the same deck unchanged. Every change
 but the last moved a figure or took longer, so only the last was taken.
 

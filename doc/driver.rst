@@ -192,10 +192,10 @@ Corners and crossings
 ---------------------
 
 The sign-off run judges every row with the extracted core at the three corners, and every
-transistor row is met there. Settling binds at ss_1v14_m40 on the falling step (0.193 mV at
-50 ns), and the phase margin and the driver noise bind at ff_1v26_85 (61.7 degrees at 0.9 V output
-and 0.248 mV). At ff_1v26_85 the rising step overshoots by about 57 mV after slewing and rings with
-a period near 30 ns, and enters the 0.29 mV band at 48.9 ns. The stretch row at 40 ns is met only
+transistor row of the specification is met there. Settling binds at ss_1v14_m40 on the falling step
+(0.197 mV at 50 ns in the run of d2a68a2), and the phase margin and the driver noise bind at
+ff_1v26_85 (61.9 degrees at 0.9 V output and 0.246 mV). At ff_1v26_85 the rising step overshoots
+after slewing and rings with a period near 30 ns, and enters the 0.29 mV band at 49.4 ns. The stretch row at 40 ns is met only
 at tt_1v20_27. The cold-corner and hot-corner settling notes give the attempts that led to Rz and
 the filtered bias line as drawn.
 
@@ -226,10 +226,9 @@ Margins
 -------
 
 The project holds the driver to design targets inside the specification's rows at the three
-corners on the extracted core. Figures are from the sign-off run of commit 6783920 (the run that the
-README names) and, for the error from 45 ns, from ``signoff sim signoff/atisar.toml settling`` at
-each corner on commit 558bcbc, whose settle_ns is the last time that either step's worst bit is
-outside 0.29 mV.
+corners on the extracted core. Figures are from the sign-off run that ``.ci/run`` made on a clean
+clone of commit d2a68a2. The settling time is the post script's settle_ns, the last time that the
+worst bit of either step is outside 0.29 mV.
 
 .. list-table::
    :header-rows: 1
@@ -239,24 +238,26 @@ outside 0.29 mV.
      - ss_1v14_m40
      - ff_1v26_85
    * - Phase margin at least 63 deg
-     - 73.6 deg
-     - 85.4 deg
-     - 61.7 deg, missed
+     - 73.8 deg
+     - 86.3 deg
+     - 61.9 deg, missed
    * - Driver noise at most 0.24 mV
-     - 0.225 mV
-     - 0.194 mV
-     - 0.248 mV, missed
+     - 0.219 mV
+     - 0.175 mV
+     - 0.246 mV, missed
    * - Error inside 0.29 mV from 45 ns, both steps
-     - from 35.5 ns
-     - from 46.9 ns, missed
-     - from 48.9 ns, missed
+     - from 36.2 ns
+     - from 47.3 ns, missed
+     - from 49.4 ns, missed
    * - DC gain at least 67 dB
      - 71.2 dB
-     - 72.9 dB
+     - 73.0 dB
      - 67.3 dB
 
-The class-AB drive of the class-AB note reached 61.96 degrees, 0.246 mV and 44.4 ns at ff_1v26_85 on
-its drawn core. The misses stand on the pending list as driver_margins.
+At 1.14 V and 85 C the same run reads 0.502, 0.565 and 0.504 mV at 50 ns at tt, ss and ff, settled
+from 54.2, 55.4 and 51.0 ns. The class-AB drive of the class-AB note reached 61.96 degrees, 0.246 mV
+and 44.4 ns at ff_1v26_85 on its drawn core with the same DAC. The misses stand on the pending list
+as driver_margins.
 
 Mismatch
 --------

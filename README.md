@@ -51,31 +51,32 @@ doc/switch_sizing.rst and doc/design_review.rst.
 
 All figures are from the whole `signoff run signoff/atisar.toml`, as `.ci/run` runs it, at
 tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (spec/table.md and values.csv of the run that `.ci/run` made
-on a clean clone of commit 6783920 on 2026-12-26, which ended in SIGNOFF PASS), with the extracted
-driver core in the channel and the DAC, switches and comparator on the schematic with estimated wire
-loads. The benches simulate Magic's extraction of the core with the fingers of each transistor
-merged into one device of m fingers (layout/merge_fingers.py), which the sign-off command matches
-against the schematic before every run. The mismatch row is 30 fixed-seed samples at the typical
-corner. Noise figures are .noise estimates, because ngspice has no periodic noise analysis. The
-datasheet, doc/datasheet.rst, is generated from the same run by `make datasheet`.
+on a clean clone of commit d2a68a2 on 2026-12-26), with the extracted driver core in the channel and
+the DAC, switches and comparator on the schematic with estimated wire loads. The benches simulate
+Magic's extraction of the core with the fingers of each transistor merged into one device of m
+fingers (layout/merge_fingers.py), which the sign-off command matches against the schematic before
+every run. The mismatch row is 30 fixed-seed samples at the typical corner. Noise figures are
+.noise estimates, because ngspice has no periodic noise analysis. The datasheet, doc/datasheet.rst,
+is generated from the same run by `make datasheet`.
 
 | Row | Limit | tt_1v20_27 | Worst corner | Status |
 |---|---|---|---|---|
 | Eight DC conversions after endpoint trim (typical) | at most 1.5 LSB | 1.00 LSB | | met |
 | Eight DC conversions after endpoint trim (every corner) | at most 3 LSB | 1.00 LSB | 1.02 LSB (ff) | met |
-| Total supply current, averaged over eight conversions (transistors) | at most 0.8 mA | 0.706 mA | | met |
-| Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.069 mV | 0.193 mV (ss) | met |
-| Settling, 30 mismatch samples | at most 0.29 mV | 0.099 mV (worst, sample 22) | | met |
-| Settling at 40 ns (stretch) | at most 0.29 mV | 0.151 mV | 4.84 mV (ff) | missed at ss and ff |
+| Total supply current, averaged over eight conversions (channel's transistors) | at most 0.8 mA | 0.704 mA | | met |
+| Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.070 mV | 0.197 mV (ss) | met |
+| Settling, 30 mismatch samples | at most 0.29 mV | 0.100 mV (worst, sample 22) | | met |
+| Settling at 40 ns (stretch) | at most 0.29 mV | 0.142 mV | 4.89 mV (ff) | missed at ss and ff |
+| Settling at 1.14 V and 85 C, every process corner (project's own row) | at most 0.29 mV | 0.502 mV | 0.565 mV (ss) | missed at every corner, pending |
 | Driver open-loop DC gain at 0.6 V output | at least 66 dB | 71.2 dB | 67.3 dB (ff) | met |
-| Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 73.6 deg | 61.7 deg (ff) | met |
+| Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 73.8 deg | 61.9 deg (ff) | met |
 | Phase margin in hold | at least 45 deg | 84.5 deg | 74.5 deg (ff) | met |
-| Driver and resistor noise at the DAC (.noise estimate) | at most 0.25 mV | 0.225 mV | 0.248 mV (ff) | met |
+| Driver and resistor noise at the DAC (.noise estimate) | at most 0.25 mV | 0.219 mV | 0.246 mV (ff) | met |
 | Comparator input-referred noise (.noise estimate) | at most 0.2 mV | 0.094 mV | 0.122 mV (ff) | met |
 | Bias start-up, worst of three starts | at most 2 us | 0.74 us | 0.75 us (ff) | met |
-| SNDR, 2048-point tone at 2.49 MHz, model with ss_1v14_m40 parameters | at least 54 dB | | 55.69 dB (ss) | met |
-| SNDR on the model (stretch) | at least 56 dB | | 55.69 dB (ss) | missed |
-| Model against transistors, eight codes, largest difference | at most 1 LSB | 1 LSB | 1 LSB (every corner) | met |
+| SNDR, 2048-point tone at 2.49 MHz, model with ss_1v14_m40 parameters | at least 54 dB | | 54.96 dB (ss) | met |
+| SNDR on the model (stretch) | at least 56 dB | | 54.96 dB (ss) | missed |
+| Model against transistors, eight codes, largest difference | at most 1 LSB | 1 LSB | 1 LSB (tt, ff), 0 at ss | met |
 | Logic bench around the model, failed checks | 0 | 0 | | met |
 | Logic bench, conversions compared | at least 100 | 290 | | met |
 | Reset test in Icarus, outputs unknown after reset | 0 | 0 | | met |
@@ -86,13 +87,13 @@ datasheet, doc/datasheet.rst, is generated from the same run by `make datasheet`
 | Bias unit against typical (project's own row) | 0.85 to 1.15 | 1.00 | 1.11 (ss), 0.90 (ff) | met |
 
 The supply row counts the channel's transistors. The routed controller's power report (flow bench,
-typical Liberty at 1.2 V and 25 C, 80 MHz clock) adds an estimate of 0.160 mA beside the 0.706 mA of
-the transistors, 0.87 mA together. That is over the 0.8 mA that the specification allows at
-typical, because the transistors leave the controller only 94 uA (note "Controller supply
+typical Liberty at 1.2 V and 25 C, 80 MHz clock) adds an estimate of 0.160 mA beside the 0.704 mA of
+the transistors, 0.86 mA together. That is over the 0.8 mA that the specification allows at
+typical, because the transistors leave the controller only 96 uA (note "Controller supply
 current"). The controller's block is 9966 um2 with 166 cells.
 
 The drawn core (`signoff run signoff/driver_core.toml`) passes DRC and LVS (80 devices, 10 ports),
-and its phase margin on the extracted netlist with the DAC load is 61.7 degrees at ff_1v26_85, the
+and its phase margin on the extracted netlist with the DAC load is 61.9 degrees at ff_1v26_85, the
 lowest of the three corners. The planted layout fault, a missing via in the feedback string, fails
 LVS. The core is 23576 um2 (driver_core.area_um2 of that run):
 
@@ -103,22 +104,38 @@ The project's own measurement of two of the kit's rules on the core's GDS (`make
 and a worst margin of 0.06 um for the space beside wide metal (0.30 um beside a wide Metal2 line).
 
 The conversion bench finds the gain code at its corner: 4 at tt_1v20_27, 1 at ss_1v14_m40 and 6 at
-ff_1v26_85. The eight codes at tt_1v20_27 are 1003, 862, 720, 579, 438, 297, 157 and 16 for column
+ff_1v26_85. The eight codes at tt_1v20_27 are 1008, 867, 725, 584, 443, 302, 162 and 21 for column
 levels of 0.155 to 0.445 V in seven equal steps. The planted fault that ties the bias start-up
 device's gate to vss, in the schematic and the layout script together, is caught by the startup
 row. The planted fault that draws the PMOS half of every track switch at a hundredth of its width is
-caught by the SNDR row on the model (28.6 dB), because the model's track path comes from the DAC as
+caught by the SNDR row on the model (28.58 dB), because the model's track path comes from the DAC as
 drawn. The planted controller fault, the trial bit one cycle late, is caught by the logic bench.
 
-The model and its bench are described in doc/model.rst. With the slow corner's parameters, `make
-linearity` gives DNL within 0.34 LSB and INL within 0.28 LSB over codes 1 to 1022 with no missing
-code, and `make spectrum` an SNDR of 55.64 dB over 8192 points (`make datasheet` in the same
-`.ci/run`, with that run's ss_1v14_m40 parameters). The crossings of the ranges are in
-doc/crossings.rst and discussed in doc/driver.rst. Two crossing cases stay on signoff/pending with
-their best figures under keys of the project's own, which CI prints and which gate nothing. Both
-sign-off runs of that `.ci/run` end in SIGNOFF PASS, and only a run whose last line is SIGNOFF PASS
-is signed off. The `.ci/run` took 45 minutes on 8 cores, against the 30 that CI aims at
-(doc/cpu_time.rst).
+The model and its bench are described in doc/model.rst. The model's top-plate step is a parabola in
+the sampled value, taken at three column levels, and the top-plate switch is a quarter of the MSB's
+size. At the MSB's size the switch's charge bowed the code by about an LSB over the span, which a
+step taken at one level hid from the agreement row and which took the model's SNDR at ss_1v14_m40 to
+53.48 dB once the model carried it (the note "Model offset at the top plate"). With the slow
+corner's parameters, `make linearity` gives DNL within 0.39 LSB and INL within 0.25 LSB over codes 1
+to 1022 with no missing code, and `make spectrum` an SNDR of 54.91 dB over 8192 points (`make
+datasheet` in the same `.ci/run`, with that run's ss_1v14_m40 parameters).
+
+The driver does not yet meet settling over the whole operating range. At 1.14 V and 85 C it misses
+0.29 mV at every process corner (0.502, 0.565 and 0.504 mV at tt, ss and ff), which the row
+settling_1v14_85 of the project's own holds on signoff/pending, and `make crossings` on the
+extracted core (doc/crossings.rst, discussed in doc/driver.rst) finds the hot cases, the DC gain
+and noise at slow MOS with bcs passives, and the bias unit's spread over the passives outside their
+rows. A class-AB drive of the output source through a capacitor met the row on its drawn core and
+was left after review, because its gate's microsecond memory slows the recovery from a column
+outside the span (doc/notes/class_ab_drive.rst and the design review, R4 to R8). The design targets
+at the three corners (phase margin 63 degrees, noise 0.24 mV, settled from 45 ns, DC gain 67 dB)
+are missed at ff_1v26_85 and, for the settling time, at ss_1v14_m40 (doc/driver.rst, Margins).
+Every such case is on signoff/pending with its figure, and CI prints the list.
+
+The sign-off run of the channel ends in SIGNOFF OPEN, because its one failing row, settling_1v14_85,
+is on the pending list, and the drawn core's run ends in SIGNOFF PASS. Only a run whose last line is
+SIGNOFF PASS is signed off. The `.ci/run` took 34 minutes on 8 cores, against the 30 that CI aims
+at (doc/cpu_time.rst).
 
 ## Use
 
@@ -133,9 +150,12 @@ make test    # the project's tests, closing with a line 'N passed, N failed'
 open-loop and settling benches over 30 fixed-seed mismatch samples. `make layout` draws the driver core
 with Magic from layout/driver_core.tcl, `make drc lvs pex` run the sign-off's checks on it, and `make
 rules` runs the project's own measurement of two of the kit's rules (LU.b and the space beside wide
-metal) on its GDS. `make crossings` and `make loop_table` run short benches on the schematic at the
-crossings of the supply, temperature and process ranges and at the three corners, and write
-doc/crossings.rst and doc/loop_table.rst.
+metal) on its GDS. `make crossings` runs the settling, stability, open-loop and noise benches and each
+other block's shortest bench on the extracted core at every crossing of 1.14 and 1.26 V with -40
+and 85 C, for tt, ss and ff with their passives and for fast MOS with wcs passives and slow MOS with
+bcs passives (160 runs, three at a time unless `JOBS=N`, about 22 minutes on 8 cores with four), and
+writes doc/crossings.rst. `make loop_table` runs the compensation table on the schematic at the three
+corners and writes doc/loop_table.rst.
 
 `make model CORNER=...` runs the model bench at one corner: the block decks that give the real-number
 model its parameters, the model on the conversion bench's eight levels and on a near-Nyquist tone,
