@@ -218,8 +218,7 @@ has these misses, all on the pending list:
   resistance and the CTAT share's Vgs follows the NMOS threshold. A CTAT share from a bipolar Vbe
   would take the threshold out.
 
-Every cold case settles within 0.15 mV but ss_1v14_m40 (0.193 mV) and fast MOS with wcs passives
-(0.129 mV at 1.14 V). The phase margin is at least 61.7 degrees (ff_1v26_85) at every crossing, and
+Every cold case settles within 0.2 mV, at most 0.193 mV at ss_1v14_m40. The phase margin is at least 61.7 degrees (ff_1v26_85) at every crossing, and
 the comparator's offset reaches 1.45 mV at ff, 1.14 V and 85 C, which the endpoint trim removes.
 
 Margins
