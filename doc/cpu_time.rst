@@ -47,7 +47,10 @@ three top_step.sp runs about 12.2 minutes together. The logic bench takes second
 about two minutes. The spec rows took 24.4 minutes in all, and the planted faults 8.0 minutes,
 nearly all of it the track-switch fault, whose SNDR row reruns the whole model bench at
 ss_1v14_m40. With the build, the tests, the core's own sign-off and ``make datasheet``, that
-``.ci/run`` took 34.1 minutes against the 30 that CI aims at. The run of commit 6783920 took 44.6
+``.ci/run`` took 34.1 minutes against the 30 that CI aims at. A second ``.ci/run`` on a clean clone
+of commit a0c47fb, with the same circuits, benches and figures, took 45.3 minutes (spec rows 33.4,
+faults 9.9 minutes) and 289 CPU minutes against 213, so the machine's speed, not the work, moved by
+about a third between the two. The run of commit 6783920 took 44.6
 minutes, with the spec rows at 30.6 and the faults at 11.8 minutes, when the block decks of the
 model bench ran one after another and the DAC's top-plate switch was of the MSB's size.
 

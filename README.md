@@ -134,8 +134,8 @@ Every such case is on signoff/pending with its figure, and CI prints the list.
 
 The sign-off run of the channel ends in SIGNOFF OPEN, because its one failing row, settling_1v14_85,
 is on the pending list, and the drawn core's run ends in SIGNOFF PASS. Only a run whose last line is
-SIGNOFF PASS is signed off. The `.ci/run` took 34 minutes on 8 cores, against the 30 that CI aims
-at (doc/cpu_time.rst).
+SIGNOFF PASS is signed off. The `.ci/run` took 34 minutes on 8 cores, and 45 minutes for the same
+work on a second clean clone, against the 30 that CI aims at (doc/cpu_time.rst).
 
 ## Use
 
