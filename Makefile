@@ -5,7 +5,7 @@ LEAVES := bias ota tgate dac_switch comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := ron hold_leak openloop stability noise startup bias comparator settling conversion
 
-.PHONY: all netlists cosim typ corners mc test layout rules drc lvs pex crossings loop_table model sndr linearity spectrum logic flow datasheet clean
+.PHONY: all netlists cosim typ corners mc test layout rules drc lvs pex crossings loop_table comparator_records model sndr linearity spectrum logic flow datasheet clean
 
 all: netlists spice/cdac.spice cosim build/driver_core.spice layout build/merged/driver_core.spice
 
@@ -39,6 +39,14 @@ corners: all
 mc: all
 	signoff sim $(CONFIG) openloop --corner tt_1v20_27 --samples 30
 	signoff sim $(CONFIG) settling --corner tt_1v20_27 --samples 30
+	signoff sim benches/crossings.toml offset --corner tt_1v20_27 --samples 30 --out build/mc/offset
+	tclsh benches/mc_worst.tcl build/mc/offset offset tt_1v20_27 offset_mv 30
+
+# the comparator's turn, decision time and kick at the three corners
+RECORD_FIGURES := offset_mv,offset_bracket_uv,turn_after_low_uv,turn_after_high_uv,hysteresis_uv,decision_1lsb_ns,decision_0p1lsb_ns,kick_peak_mv,kick_residual_uv
+comparator_records: all
+	tclsh benches/crossings.tcl --figures $(RECORD_FIGURES) doc/comparator_records.rst \
+		$(foreach corner,tt_1v20_27 ss_1v14_m40 ff_1v26_85,offset:$(corner) decision:$(corner))
 
 # each block's shortest bench at every crossing of the specification's supply and temperature
 # ranges with each process and passives corner, on the extracted core

@@ -1,4 +1,4 @@
-comparator decision, integration time, offset on the top plate and input-referred noise
+comparator decision, integration time and input-referred noise
 
 vdd vdd 0 {vdd}
 
@@ -15,15 +15,6 @@ xdut vdd 0 inp inn clk out comparator
 * controller input
 cout out 0 5f
 
-* second copy with inp on a floating plate of the DAC's 2.15 pF, as in conversion
-vplate_source plate_source 0 0.6
-rplate plate_source plate 10meg
-xplate plate 0 cap_cmim w=37.8u l=37.8u m=1
-vvcm_source vcm_source 0 0.6
-rvcm vcm_source vcm 50
-xkick vdd 0 plate vcm clk kick_out comparator
-ckick kick_out 0 5f
-
 * input pair and tail at the integration bias: clock high, drains about 0.2 V below vdd
 * sizes as MN1, MN2 and MN3 in xschem/comparator.sch
 vpair_p pair_p_source 0 dc 0.6 ac 1
@@ -36,12 +27,25 @@ xpair_n pair_drain_n pair_n pair_tail 0 sg13_lv_nmos w=16u l=0.5u ng=4 m=1
 xload_p vdd pair_drain_p 0 rppd w=1u l=2u b=0 m=1
 xload_n vdd pair_drain_n 0 rppd w=1u l=2u b=0 m=1
 
+* capacitance of the comparator's own drain nodes, probed while it resets
+iprobe_p 0 xdut.drain_p dc 0 ac 1
+iprobe_n 0 xdut.drain_n dc 0 ac 0
+bkelvin kelvin 0 v=temper+273.15
+
 .control
-* noise_mv is a .noise estimate: the pair's input-referred density at 100 MHz over the noise
-* bandwidth 1/(2 t_int) of the integration window, on the default solver
+* noise_mv is an estimate from a replica of the pair, because .noise cannot run on a clocked
+* circuit: the replica's input-referred density at 100 MHz over the noise bandwidth 1/(2 t_int)
+* of the integration window, with the reset noise 2kT/C of the drain nodes divided by the
+* integration gain gm t_int / C. t_int and C are measured on the comparator cell itself.
 op
 let drain_v = v(pair_drain_p)
+let pair_gm = @n.xpair_p.nsg13_lv_nmos[gm]
+let kelvin = v(kelvin)
+set kelvin = "$&kelvin"
 echo "pair_drain_v = $&drain_v"
+let pair_gm_ms = pair_gm * 1e3
+echo "pair_gm_ms = $&pair_gm_ms"
+set pair_gm = "$&pair_gm"
 noise v(pair_drain_p, pair_drain_n) vpair_p dec 10 1e6 1e10 1
 setplot noise1
 let gain = onoise_spectrum / inoise_spectrum
@@ -50,7 +54,23 @@ let density = pair[20]
 let density_nv = density * 1e9
 echo "pair_density_nv = $&density_nv"
 
-save v(vdd) v(clk) v(out) v(xdut.latch_p) v(xdut.latch_n) v(kick_out) v(plate) v(vcm)
+ac lin 1 100e6 100e6
+let drain_p_c = imag(1 / v(xdut.drain_p)) / (2 * pi * frequency)
+set drain_p_c = "$&drain_p_c"
+alter @iprobe_p[acmag] = 0
+alter @iprobe_n[acmag] = 1
+ac lin 1 100e6 100e6
+let drain_n_c = imag(1 / v(xdut.drain_n)) / (2 * pi * frequency)
+alter @iprobe_n[acmag] = 0
+set drain_n_c = "$&drain_n_c"
+let drain_c = ($drain_p_c + $drain_n_c) / 2
+set drain_c = "$&drain_c"
+let drain_ff = drain_c * 1e15
+let drain_mismatch_ff = ($drain_p_c - $drain_n_c) * 1e15
+echo "drain_ff = $&drain_ff"
+echo "drain_mismatch_ff = $&drain_mismatch_ff"
+
+save v(vdd) v(clk) v(out) v(xdut.latch_p) v(xdut.latch_n)
 tran 5p 50n
 let half = v(vdd)[0] / 2
 let common = (v(xdut.latch_p) + v(xdut.latch_n)) / 2
@@ -77,34 +97,15 @@ echo "decision_ns = $&decision_ns"
 echo "sign_plus = $&sign_plus"
 echo "sign_minus = $&sign_minus"
 echo "start_low = $&start_low"
-let noise_mv = noise1.density * sqrt(1 / (2 * t_int_ns * 1e-9)) * 1e3
+let pair_noise = noise1.density * sqrt(1 / (2 * t_int_ns * 1e-9))
+let integration_gain = $pair_gm * t_int_ns * 1e-9 / $drain_c
+let reset_noise = sqrt(2 * 1.380649e-23 * $kelvin / $drain_c) / integration_gain
+let pair_noise_mv = pair_noise * 1e3
+let reset_noise_mv = reset_noise * 1e3
+let noise_mv = sqrt(pair_noise^2 + reset_noise^2) * 1e3
+echo "integration_gain = $&integration_gain"
+echo "pair_noise_mv = $&pair_noise_mv"
+echo "reset_noise_mv = $&reset_noise_mv"
 echo "noise_mv = $&noise_mv"
-
-* offset on the floating plate: bisection over -10 to +10 mV on the second decision of each run,
-* taken as the plate's own voltage against vcm just before that clock edge
-set half = "$&half"
-set low = -10e-3
-set high = 10e-3
-set low_plate = -10e-3
-set high_plate = 10e-3
-repeat 9
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  let plate_v = 0.6 + $middle
-  alter vplate_source dc = $&plate_v
-  tran 5p 31n
-  meas tran kick_level find v(kick_out) at=30.9n
-  let plate_diff = v(plate) - v(vcm)
-  meas tran plate_before find plate_diff at=18.7n
-  if kick_level gt $half
-    set high = $middle
-    set high_plate = "$&plate_before"
-  else
-    set low = $middle
-    set low_plate = "$&plate_before"
-  end
-end
-let offset_mv = ($low_plate + $high_plate) / 2 * 1e3
-echo "offset_mv = $&offset_mv"
 .endc
 .end

@@ -1,13 +1,18 @@
 #!/usr/bin/env tclsh
-# usage: tclsh benches/crossings.tcl [--schematic] [--jobs N] OUTPUT.rst BENCH:CORNER[:TEMP:VDD] ...
+# usage: tclsh benches/crossings.tcl [--schematic] [--jobs N] [--figures NAME,...] OUTPUT.rst BENCH:CORNER[:TEMP:VDD] ...
 
 set schematic 0
 set jobs 3
+set kept {}
 while {[string match --* [lindex $argv 0]]} {
     set argv [lassign $argv option]
     switch -- $option {
         --schematic {set schematic 1}
         --jobs {set argv [lassign $argv jobs]}
+        --figures {
+            set argv [lassign $argv names]
+            set kept [split $names ,]
+        }
         default {
             puts stderr "crossings: unknown option $option"
             exit 2
@@ -16,7 +21,7 @@ while {[string match --* [lindex $argv 0]]} {
 }
 set runs [lassign $argv output]
 if {$output eq "" || [llength $runs] == 0} {
-    puts stderr "usage: tclsh benches/crossings.tcl \[--schematic\] \[--jobs N\] OUTPUT.rst BENCH:CORNER\[:TEMP:VDD\] ..."
+    puts stderr "usage: tclsh benches/crossings.tcl \[--schematic\] \[--jobs N\] \[--figures NAME,...\] OUTPUT.rst BENCH:CORNER\[:TEMP:VDD\] ..."
     exit 2
 }
 set failures 0
@@ -59,7 +64,9 @@ proc collect {pipe bench corner case} {
                 lappend pairs $name $value
             }
             foreach {name value} $pairs {
-                dict set ::results $bench $case $name $value
+                if {[llength $::kept] == 0 || $name in $::kept} {
+                    dict set ::results $bench $case $name $value
+                }
             }
             dict set ::done $bench $case 1
         }

@@ -227,10 +227,9 @@ proc model::parameters {root gain_code temperature} {
     dict set parameters dac_farad [expr {$dac_pf * 1e-12}]
     dict set parameters kelvin [expr {$temperature + 273.15}]
 
-    # comparator noise and decision time; its offset on a plate alone is printed for the record
+    # comparator noise and decision time
     set log [simulate comparator [file join $root benches comparator.sp] $root {}]
     set figures [parameters::figures $log]
-    puts "comparator_plate_offset_mv = [parameters::figure $figures offset_mv]"
     dict set parameters comparator_noise [expr {1e-3 * [parameters::figure $figures noise_mv]}]
     dict set parameters comparator_decision_ns [parameters::figure $figures decision_ns]
     return $parameters
@@ -313,6 +312,37 @@ proc model::convert {image parameters settings record count} {
     return [sndr::read_codes $path $count]
 }
 
+proc model::read_thresholds {path count} {
+    if {![file readable $path]} {
+        error "model: no thresholds at $path"
+    }
+    set handle [open $path]
+    set values [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $values] != $count} {
+        error "model: $path holds [llength $values] thresholds, expected $count"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "model: $path holds '$value', which is not a threshold"
+        }
+    }
+    return $values
+}
+
+# A transistor code T puts the turn between T and T + 1 LSB, so a shift d of the model's
+# threshold F agrees with it for T - F <= d < T + 1 - F. Low above high means that no constant
+# shift agrees with every code.
+proc model::shift_bounds {thresholds codes} {
+    set low -1e9
+    set high 1e9
+    foreach threshold $thresholds code $codes {
+        set low [expr {max($low, $code - $threshold)}]
+        set high [expr {min($high, $code + 1 - $threshold)}]
+    }
+    return [list $low $high]
+}
+
 # column level at which the driver's output is the DAC's middle, by Newton steps on the cubic
 proc model::middle_level {parameters} {
     set coefficients [list [dict get $parameters driver_c0] [dict get $parameters driver_c1] \
@@ -386,17 +416,26 @@ proc model::main {root} {
     # noise, so the model's generators are off for this comparison.
     set image [compile $root]
     set quiet [dict merge $parameters {driver_noise 0 comparator_noise 0 kelvin 0}]
-    set settings [dict create mode levels points 8 \
+    set thresholds [file join $::env(SIGNOFF_DIR) thresholds.txt]
+    set settings [dict create mode levels points 8 thresholds $thresholds \
         level_first [lindex $levels 0] level_last [lindex $levels end]]
     set model_codes [convert $image $quiet $settings levels.txt 8]
+    set model_thresholds [read_thresholds $thresholds 8]
     set worst 0
-    foreach level $levels model $model_codes transistor $transistor_codes {
+    foreach level $levels model $model_codes transistor $transistor_codes threshold $model_thresholds {
         set name [string map {. v} [format %.3f $level]]
         puts "model_code_$name = $model"
         puts "transistor_code_$name = $transistor"
+        puts "code_difference_$name = [expr {$model - $transistor}]"
+        puts "model_threshold_$name = [format %.3f $threshold]"
         set worst [expr {max($worst, abs($model - $transistor))}]
     }
     puts "agreement_lsb = $worst"
+
+    # the constant shift of the model's thresholds that every transistor code allows
+    lassign [shift_bounds $model_thresholds $transistor_codes] low high
+    puts "shift_low_lsb = [format %.3f $low]"
+    puts "shift_high_lsb = [format %.3f $high]"
 
     # coherent tone just under full scale
     set level [middle_level $parameters]

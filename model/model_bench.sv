@@ -21,13 +21,16 @@ module model_bench;
 
   string mode = "levels";
   string record = "codes.txt";
+  string thresholds = "";
   int    points = 8;
   int    bin = 1021;
   real   level_first = 0.155;
   real   level_last = 0.445;
   real   amplitude = 0.1;
   int    file;
+  int    threshold_file = 0;
   int    seen = 0;
+  real   threshold;
 
   sar_control control (.*);
 
@@ -44,10 +47,19 @@ module model_bench;
 
   always #(PERIOD / 2) clk = ~clk;
 
+  // The pattern, in LSB, at which the last trial's decision would turn. The top plate moves by
+  // the attenuation times the pattern, so the trial's distance from the turn scales back to it.
+  always @(posedge clkc)
+    threshold = real'(b) - (channel.top - channel.comparator.vcm - channel.comparator.offset)
+        / (channel.dac.attenuation * (channel.dac.vrefp - channel.dac.vrefn) / 1024.0);
+
   // the first code after reset is a dummy conversion
   always @(posedge valid) begin
-    if (seen > 0)
+    if (seen > 0) begin
       $fdisplay(file, "%0d", code);
+      if (threshold_file != 0)
+        $fdisplay(threshold_file, "%.4f", threshold);
+    end
     seen++;
   end
 
@@ -60,9 +72,15 @@ module model_bench;
     void'($value$plusargs("level_last=%f", level_last));
     void'($value$plusargs("level=%f", column_level));
     void'($value$plusargs("amplitude=%f", amplitude));
+    void'($value$plusargs("thresholds=%s", thresholds));
     file = $fopen(record, "w");
     if (file == 0)
       $fatal(1, "model_bench: cannot write %s", record);
+    if (thresholds != "") begin
+      threshold_file = $fopen(thresholds, "w");
+      if (threshold_file == 0)
+        $fatal(1, "model_bench: cannot write %s", thresholds);
+    end
 
     // reset low from 2 to 20 ns, as in the channel's conversion deck
     #2 rst_n = 1'b0;
@@ -86,6 +104,8 @@ module model_bench;
 
     wait (seen == points + 1);
     $fclose(file);
+    if (threshold_file != 0)
+      $fclose(threshold_file);
     $display("model_bench: %0d codes in %s", points, record);
     $finish;
   end

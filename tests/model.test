@@ -225,4 +225,33 @@ test deck-setting-missing {a setting that no .param line takes fails} -body {
     model::write_deck [temporaryDirectory] deck_missing_out $deck /root {gain_code 6}
 } -returnCodes error -match glob -result {*has no .param gain_code*}
 
+# agreement with the transistors
+test shift-agrees {codes that sit on the model's thresholds allow shifts between their edges} -body {
+    source [file join $here .. model model.tcl]
+    lmap value [model::shift_bounds {1008.328 161.991 21.180} {1008 162 21}] {format %.3f $value}
+} -result {0.009 0.672}
+
+test shift-none {codes that need shifts of opposite sign leave no common shift} -body {
+    source [file join $here .. model model.tcl]
+    lassign [model::shift_bounds {100.9 200.1} {101 199}] low high
+    expr {$low > $high}
+} -result 1
+
+test thresholds-good {a threshold record reads back} -body {
+    source [file join $here .. model model.tcl]
+    model::read_thresholds [makeFile "12.5\n13.25" thresholds_good.txt] 2
+} -result {12.5 13.25}
+
+test thresholds-missing {a missing threshold record fails} -body {
+    source [file join $here .. model model.tcl]
+    model::read_thresholds [file join [temporaryDirectory] no_thresholds.txt] 8
+} -returnCodes error -match glob -result {*no thresholds*}
+
+test thresholds-garbled {a garbled or short threshold record fails} -body {
+    source [file join $here .. model model.tcl]
+    set garbled [catch {model::read_thresholds [makeFile "12.5\nnan?" thresholds_garbled.txt] 2}]
+    set short [catch {model::read_thresholds [makeFile "12.5" thresholds_short.txt] 2}]
+    list $garbled $short
+} -result {1 1}
+
 cleanupTests
