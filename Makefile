@@ -7,7 +7,8 @@ BENCHES := ron hold_leak openloop stability noise startup bias comparator settli
 
 .PHONY: all netlists cosim typ corners mc test layout rules drc lvs pex crossings loop_table model sndr linearity spectrum logic flow datasheet clean
 
-all: netlists spice/cdac.spice cosim build/driver_core.spice layout build/merged/driver_core.spice
+all: netlists spice/cdac.spice cosim build/driver_core.spice layout build/merged/driver_core.spice \
+	build/merged/comparator.spice
 
 netlists: $(NETLISTS)
 
@@ -57,11 +58,13 @@ loop_table: all
 test:
 	tclsh tests/all.tcl
 
-layout: build/layout/driver_core.gds
+LAYOUTS := driver_core comparator
 
-build/layout/driver_core.gds: layout/driver_core.tcl
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/cells.tcl
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/driver_core.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$*.tcl < /dev/null
 	test -f $@
 
 # the core's schematic for LVS and sign-off: the leaves and the levels above them
@@ -75,24 +78,36 @@ build/merged/driver_core.spice: build/layout/driver_core.gds build/driver_core.s
 	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/driver_core.spice > $@.tmp
 	mv $@.tmp $@
 
-doc/driver_core_layout.png: build/layout/driver_core.gds layout/png.py
+# the comparator is small enough to simulate finger by finger; the merged copy is for the channel
+build/merged/comparator.spice: build/layout/comparator.gds build/xschem/comparator.spice layout/merge_fingers.py
+	signoff extract signoff/comparator.toml comparator
+	mkdir -p build/merged
+	$(PYTHON_EXE) layout/merge_fingers.py build/extracted/comparator.spice > $@.tmp
+	mv $@.tmp $@
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/png.py
 
 # the project's own measurement of LU.b and the wide-metal spacing, which fails on a missed rule
 rules: layout
-	$(PYTHON_EXE) layout/rules.py build/layout/driver_core.gds driver_core > build/layout/rules.txt
-	cat build/layout/rules.txt
-	awk '/^lu_b_worst_um / {lu = $$3} /^wide_space_margin_um / {margin = $$3} \
-		END {if (lu == "" || margin == "" || lu > 20 || margin < 0) exit 1}' build/layout/rules.txt
+	for cell in $(LAYOUTS); do \
+		$(PYTHON_EXE) layout/rules.py build/layout/$$cell.gds $$cell > build/layout/rules_$$cell.txt || exit 1; \
+		echo "$$cell:"; cat build/layout/rules_$$cell.txt; \
+		awk '/^lu_b_worst_um / {lu = $$3} /^wide_space_margin_um / {margin = $$3} \
+			END {if (lu == "" || margin == "" || lu > 20 || margin < 0) exit 1}' build/layout/rules_$$cell.txt || exit 1; \
+	done
 
 drc: layout
 	signoff run signoff/driver_core.toml --only drc
+	signoff run signoff/comparator.toml --only drc
 
-lvs: layout build/driver_core.spice
+lvs: layout build/driver_core.spice build/xschem/comparator.spice
 	signoff run signoff/driver_core.toml --only lvs
+	signoff run signoff/comparator.toml --only lvs
 
-pex: layout build/driver_core.spice
+pex: layout build/driver_core.spice build/xschem/comparator.spice
 	signoff run signoff/driver_core.toml --only pex
+	signoff run signoff/comparator.toml --only pex
 
 # the model bench at one corner: block decks, the model and the transistor channel
 model: all
