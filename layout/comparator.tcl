@@ -66,6 +66,9 @@ set rows {
     latch  nmos {D up G up S down}
     load   pmos {D down G down}
 }
+# Pins with a way of their own: MN1's gate ends the clock spine on the axis, the reset gates
+# hang on the clock bus along the load row, MP8 and MP9 reach the drain tracks across the latch
+# row, and the clock buffer's output rises to the feed over the vdd strap.
 set rules {
     MN1 {D 0 G spine} MP8 {D 1 G bus} MP9 {D 1 G bus} MP6 {G bus} MP7 {G bus}
     MN17 {D feed} MP17 {D feed}
@@ -81,14 +84,18 @@ set levels {
 # nets that are drawn as mirror images, their tracks made equally long
 set pairs {drain_p drain_n inp inn latch_p latch_n q qb set reset set_b reset_b}
 
-# C1 and C2 over the latch and load rows, C3 and C4 over the pair row; x is the centre,
-# then the places of the top and bottom plate contacts and the channel of each
+# C1 and C2 over the latch and load rows, C3 and C4 over the pair row. Each has its centre,
+# then the x, channel and net of its top plate's contact and of its bottom plate's, which
+# goes down to the latch row's strap or to the clock spine.
 set plates {
     C1  10   latch -6.1   {-5.5 1 drain_p}  {-1.6 strap vss}
     C2  10   latch  6.1   {5.5 1 drain_n}   {1.6 strap vss}
     C3  2.5  pair  -2.3   {-2.3 0 inp}      {0 spine clk_int}
     C4  2.5  pair   2.3   {2.3 0 inn}       {0 spine clk_int}
 }
+
+# the series NMOS of each NAND, joined on M2 between their pads
+set bridges {MN10 MN11 set_stack MN12 MN13 reset_stack}
 
 # M3 between the pair and latch straps at both ends
 set joiners {-10 10}
@@ -131,7 +138,7 @@ proc pin_rect {unit pin} {
 }
 
 proc build_comparator {top} {
-    global units mirrors sides rows rules levels pairs plates joiners ports
+    global units mirrors sides rows rules levels pairs plates bridges joiners ports
     global pitch margin strip_height cellinfo placed
 
     # right half
@@ -236,7 +243,7 @@ proc build_comparator {top} {
                 set xs [dict get {D -0.2 G 0.25 S 0} $pin]
             }
             set py [expr {($py0 + $py1) / 2.0}]
-            if {$net in {set_stack reset_stack}} continue
+            if {$net in $bridges} continue
             if {$net eq $rail} {
                 if {$pin ne "S"} {
                     if {[lindex $device 4] eq "dummy"} continue
@@ -342,8 +349,8 @@ proc build_comparator {top} {
         lappend drawn [list $net $x $y0 $y1]
     }
 
-    # bridges between the stacked NMOS of the latch, on M2 at the level of their pads
-    foreach {upper lower net} {MN10 MN11 set_stack MN12 MN13 reset_stack} {
+    # bridges, at the height of the pads
+    foreach {upper lower net} $bridges {
         set a [pin_rect $upper S]
         set b [pin_rect $lower D]
         lassign [bounds [list $a $b]] x0 - x1 -
@@ -405,22 +412,14 @@ proc build_comparator {top} {
             rect m5 {*}[bounds [list [list $inner [expr {$ym - 0.4}] [expr {$x < 0 ? 0.4 : -0.4}] [expr {$ym + 0.4}]]]]
             via via4 0 $ym
             rect m4 -0.15 [expr {$ym - 0.3}] 0.15 [expr {max($ym + 0.3, $yspine)}]
-        } elseif {$c eq "strap"} {
-            # the strap runs under the plate's edge
+        } else {
+            # the latch row's strap runs under the plate's edge
             via via2 $cx $strap($row)
             rect m3 {*}[pad $cx $strap($row) 0.3 0.5]
             via via3 $cx $strap($row)
             rect m4 {*}[pad $cx $strap($row) 0.3 0.5]
             via via4 $cx $strap($row)
             rect m5 [expr {$cx - 0.4}] [expr {$strap($row) - 0.25}] [expr {$cx + 0.4}] [expr {$edge + 0.6}]
-        } else {
-            set ty [lindex $track($c,$net) 4]
-            plate_contact bottom $cx $ty $edge
-            # the contact stands beside the plate, so its strap turns in under the edge
-            set inner [expr {$cx < $x ? $x + $x0 + 0.6 : $x + $x1 - 0.6}]
-            if {$cx < $x + $x0 + 0.4 || $cx > $x + $x1 - 0.4} {
-                rect m5 {*}[bounds [list [list [expr {$cx - 0.4}] [expr {$edge - 0.4}] $inner [expr {$edge + 0.4}]]]]
-            }
         }
     }
 
@@ -430,14 +429,14 @@ proc build_comparator {top} {
         lassign [split $key ,] c net
         if {[dict exists $labels $net] || [string match shield.* $net]} continue
         lassign $track($key) - - lo - ty
-        dict set labels $net [list [expr {$lo + 0.1}] $ty m2]
+        dict set labels $net [list [expr {$lo + 0.1}] $ty]
     }
-    dict set labels vss [list [expr {$xmin + 1.0}] $strap(pair) m2]
-    dict set labels vdd [list [expr {$xmin + 1.0}] $strap(load) m2]
+    dict set labels vss [list [expr {$xmin + 1.0}] $strap(pair)]
+    dict set labels vdd [list [expr {$xmin + 1.0}] $strap(load)]
     dict for {net place} $labels {
-        lassign $place x y layer
+        lassign $place x y
         box values [um $x] [um $y] [um $x] [um $y]
-        label $net c $layer
+        label $net c m2
         if {$net in $ports} {port make}
     }
     foreach port $ports {

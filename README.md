@@ -148,9 +148,10 @@ make test    # the project's tests, closing with a line 'N passed, N failed'
 
 `make corners CORNER=ss_1v14_m40` runs every bench at one corner, and `make mc` runs the driver's
 open-loop and settling benches over 30 fixed-seed mismatch samples. `make layout` draws the driver core
-with Magic from layout/driver_core.tcl, `make drc lvs pex` run the sign-off's checks on it, and `make
-rules` runs the project's own measurement of two of the kit's rules (LU.b and the space beside wide
-metal) on its GDS. `make crossings` runs the settling, stability, open-loop and noise benches and each
+and the comparator with Magic from layout/driver_core.tcl and layout/comparator.tcl, `make drc lvs
+pex` run the sign-off's checks on both (signoff/driver_core.toml and signoff/comparator.toml), and
+`make rules` runs the project's own measurement of two of the kit's rules (LU.b and the space beside
+wide metal) on each GDS. `make crossings` runs the settling, stability, open-loop and noise benches and each
 other block's shortest bench on the extracted core at every crossing of 1.14 and 1.26 V with -40
 and 85 C, for tt, ss and ff with their passives and for fast MOS with wcs passives and slow MOS with
 bcs passives (160 runs, three at a time unless `JOBS=N`, about 22 minutes on 8 cores with four), and
