@@ -9,10 +9,11 @@ the latch_p track, with latch_n one level further away, and the M4 feed from the
 crossed only the left half. The extraction gave 1.71 fF from clk_int to latch_p and 0.95 fF to
 latch_n.
 
-The offset follows such differences closely. With driven inputs, in a transient run outside the
-benches, the extracted netlist gave 1.4 mV, the same netlist with every coupling capacitance set to
-the mean of its mirror pair gave 0.005 mV, and a remaining difference of 0.11 fF between clk_int to
-latch_p and clk_int to latch_n alone gave 0.94 mV. Differences of 0.1 to 0.4 fF on the drain nodes
+The offset follows such differences closely. Once the clock track had been moved to the level
+between the two latch tracks, a transient run outside the benches with driven inputs still gave
+1.4 mV on the extracted netlist. The same netlist with every coupling capacitance set to the mean
+of its mirror pair gave 0.005 mV, and the remaining difference of 0.11 fF between clk_int to latch_p
+and clk_int to latch_n alone gave 0.94 mV. Differences of 0.1 to 0.4 fF on the drain nodes
 (to vss, to the clock and to the opposite input) gave 0.1 to 0.25 mV each.
 
 The layout now keeps every wire that moves during a decision symmetric about the axis:
@@ -27,7 +28,17 @@ The layout now keeps every wire that moves during a decision symmetric about the
 - The tail device in the middle of the pair row is flanked by dummies, so that both halves of the
   pair see the same neighbours.
 
-The extracted comparator then gives -0.11 mV with driven inputs and 0.44 mV on the floating plate.
+The offsets at tt_1v20_27 are given below. The driven offset is a bisection in that transient run,
+and the plate offset is offset_mv of bench comparator. At ss_1v14_m40 the present layout gives
+-0.73 mV on the plate, and both decisions of the bench are right.
+
+==================  ==================  ===================
+Netlist             Driven inputs (mV)  Floating plate (mV)
+==================  ==================  ===================
+Schematic           -0.005              -0.03
+First layout        not run             6.3
+Present layout      -0.11               0.44
+==================  ==================  ===================
 
 Two faults of the script showed up on the way. The kit's generators load the cell they draw, so a
 capacitor generated after the top cell was loaded took the labels that followed, and every cell
