@@ -10,7 +10,8 @@ set ports {vdd vss inp inn clk out}
 
 # Units as placed, x being the centre and the left half drawn mirrored, so every pair of the
 # StrongARM is a mirror image about x = 0. Nets are {d g s}, named as in the schematic.
-# Offsets move a pin's stub from its default place on the pin, in the cell's own um.
+# Offsets move a pin's stub from its default place on the pin, in the cell's own um. Columns of
+# the latch and load rows stand 1.2 um apart, which leaves 0.39 um between their M2 bars.
 set units {
     dummy.1       pair  -8.95   1 {nmos 4 0.5 1 dummy}  {vss vss vss}             {}
     MN2.1         pair  -6.73   1 {nmos 4 0.5 2}        {drain_p inp tail}        {D -0.5 G 0.5}
