@@ -155,7 +155,12 @@ build/signoff/driver_core/spec/values.csv:
 	$(MAKE) all
 	signoff run signoff/driver_core.toml || test -s $@
 
-datasheet: build/signoff/atisar/spec/values.csv build/signoff/driver_core/spec/values.csv doc/driver_core_layout.png
+build/signoff/comparator/spec/values.csv:
+	$(MAKE) all
+	signoff run signoff/comparator.toml || test -s $@
+
+datasheet: build/signoff/atisar/spec/values.csv build/signoff/driver_core/spec/values.csv \
+		build/signoff/comparator/spec/values.csv doc/driver_core_layout.png doc/comparator_layout.png
 	test -s build/model/linearity/codes.txt || $(MAKE) linearity
 	test -s build/model/spectrum/spectrum.txt || $(MAKE) spectrum
 	tclsh doc/datasheet.tcl

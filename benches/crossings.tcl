@@ -107,7 +107,7 @@ foreach run $runs {
 if {$schematic} {
     set netlist "on the\nschematic."
 } else {
-    set netlist "on the\nextracted driver core, with the DAC, switches and comparator on the schematic."
+    set netlist "on the\nextracted driver core and comparator, with the DAC and switches on the schematic."
 }
 set handle [open $output w]
 set title [string totitle [string map {_ " "} [file rootname [file tail $output]]]]

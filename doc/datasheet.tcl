@@ -259,23 +259,31 @@ proc datasheet::read_config {path {root .}} {
 }
 
 # benches whose deck, with the files that it includes from the project, holds a drawn cell
+# each bench that holds a drawn cell, with the drawn cells that it holds
 proc datasheet::drawn_benches {config root} {
     set drawn [lmap cell [dict get $config cells] {
         if {![dict exists $cell layout] || [dict get $cell layout] eq ""} continue
         dict get $cell name
     }]
-    set benches {}
+    set benches [dict create]
     foreach bench [dict get $config benches] {
         if {![dict exists $bench deck]} continue
         set text [deck_text [file join $root [dict get $bench deck]] $root]
         foreach cell $drawn {
-            if {[regexp "\\m$cell\\M" $text]} {
-                lappend benches [dict get $bench name]
-                break
+            if {[regexp -line -nocase "^\\s*x\\S*\\s.*\\s${cell}(\\s|\$)" $text]} {
+                dict lappend benches [dict get $bench name] $cell
             }
         }
     }
     return $benches
+}
+
+proc datasheet::cell_words {cells} {
+    set words [lmap cell $cells {string map {_ " "} $cell}]
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
 proc datasheet::deck_text {path root} {
@@ -412,7 +420,8 @@ proc datasheet::limit_text {spec} {
 }
 
 # A bench labelled schematic that holds a drawn cell simulates its extraction beside the other
-# blocks' schematics, and one labelled configured or layout holds drawn cells alone.
+# blocks' schematics, and one labelled configured or layout holds drawn cells alone. drawn gives
+# the drawn cells of each bench.
 proc datasheet::source_of {spec entries default {drawn {}}} {
     switch -glob -- [dict get $spec figure] {
         model.* {return model}
@@ -428,9 +437,19 @@ proc datasheet::source_of {spec entries default {drawn {}}} {
     foreach label $labels {
         switch -- $label {
             schematic {
-                lappend sources [expr {$bench in $drawn ? "extracted core, other blocks schematic" : "schematic"}]
+                if {[dict exists $drawn $bench]} {
+                    lappend sources "extracted [cell_words [dict get $drawn $bench]], other blocks schematic"
+                } else {
+                    lappend sources schematic
+                }
             }
-            configured - layout {lappend sources "extracted core"}
+            configured - layout {
+                if {[dict exists $drawn $bench]} {
+                    lappend sources "extracted [cell_words [dict get $drawn $bench]]"
+                } else {
+                    lappend sources extracted
+                }
+            }
             default {fail "row [dict get $spec name] is labelled '$label', which names no known netlist"}
         }
     }
@@ -905,16 +924,21 @@ proc datasheet::main {arguments} {
     # the runs
     set channel_run [file join $run_root atisar]
     set core_run [file join $run_root driver_core]
+    set comparator_run [file join $run_root comparator]
     set config [read_config signoff/atisar.toml $datasheet_root]
     set core_config [read_config signoff/driver_core.toml $datasheet_root]
+    set comparator_config [read_config signoff/comparator.toml $datasheet_root]
     set corners [lmap corner [dict get $config corners] {dict get $corner name}]
     lassign $corners typical
     set values [read_values [file join $channel_run spec values.csv]]
     set core_values [read_values [file join $core_run spec values.csv]]
+    set comparator_values [read_values [file join $comparator_run spec values.csv]]
     set report_path [file join $channel_run report.json]
     set report [read_report $report_path]
     set core_report_path [file join $core_run report.json]
     set core_report [read_report $core_report_path]
+    set comparator_report_path [file join $comparator_run report.json]
+    set comparator_report [read_report $comparator_report_path]
     set pending [read_pending [file join $datasheet_root signoff pending]]
     set ports [read_ports [file join $datasheet_root README.md]]
 
@@ -926,9 +950,15 @@ proc datasheet::main {arguments} {
     set core_day [day [file mtime $core_report_path]]
     set run_name "sign-off run of $run_day at commit $commit"
     set core_run_name "run of the drawn core on $core_day at commit $core_commit"
+    set comparator_started [run_started $comparator_report_path $comparator_report]
+    lassign [run_commit $datasheet_root $comparator_report $comparator_started \
+        [dict get $comparator_report inputs]] comparator_commit comparator_commit_how
+    set comparator_day [day [file mtime $comparator_report_path]]
+    set comparator_run_name "run of the drawn comparator on $comparator_day at commit $comparator_commit"
 
     # results
-    foreach {run run_values run_config} [list atisar $values $config driver_core $core_values $core_config] {
+    foreach {run run_values run_config} [list atisar $values $config driver_core $core_values $core_config \
+            comparator $comparator_values $comparator_config] {
         set names [lmap spec [dict get $run_config specs] {dict get $spec name}]
         foreach entry $run_values {
             if {[dict get $entry row] ni $names} {
@@ -939,11 +969,16 @@ proc datasheet::main {arguments} {
     set rows {}
     set drawn [drawn_benches $config $datasheet_root]
     set core_drawn [drawn_benches $core_config $datasheet_root]
+    set comparator_drawn [drawn_benches $comparator_config $datasheet_root]
     foreach spec [dict get $config specs] {
         lappend rows [result_row $spec $values $corners $report $pending atisar "not measured" $drawn]
     }
     foreach spec [dict get $core_config specs] {
         lappend rows [result_row $spec $core_values $corners $core_report $pending driver_core "not measured" $core_drawn]
+    }
+    foreach spec [dict get $comparator_config specs] {
+        lappend rows [result_row $spec $comparator_values $corners $comparator_report $pending comparator \
+            "not measured" $comparator_drawn]
     }
     set model_measured 0
     foreach spec [dict get $config specs] row [lrange $rows 0 [llength [dict get $config specs]]-1] {
@@ -983,6 +1018,13 @@ proc datasheet::main {arguments} {
                 }
             }
         }
+    }
+
+    # the controller's supply current at the typical Liberty
+    set flow_log [file join $channel_run spec flow $typical command.log]
+    set controller_ua [printed_value [read_printed $flow_log] supply_ua $flow_log]
+    if {![string is double -strict $controller_ua] || $controller_ua <= 0} {
+        fail "$flow_log prints supply_ua = $controller_ua, which is no current"
     }
 
     # settling at each corner
@@ -1041,10 +1083,12 @@ proc datasheet::main {arguments} {
         set model_name "model records of [day $model_started] at commit $model_commit"
     }
 
-    # layout picture
-    set layout_png [file join $datasheet_root doc driver_core_layout.png]
-    if {![file isfile $layout_png] || [file size $layout_png] == 0} {
-        fail "$layout_png is missing (make doc/driver_core_layout.png)"
+    # layout pictures
+    foreach cell {driver_core comparator} {
+        set layout_png($cell) [file join $datasheet_root doc ${cell}_layout.png]
+        if {![file isfile $layout_png($cell)] || [file size $layout_png($cell)] == 0} {
+            fail "$layout_png($cell) is missing (make doc/${cell}_layout.png)"
+        }
     }
 
     # plots
@@ -1122,21 +1166,41 @@ proc datasheet::main {arguments} {
     }
     append doc [list_table $code_rows_rst]
 
+    append doc [heading "Supply current"]
+    append doc [paragraph "The IP's total supply current at $typical is the channel's transistors, averaged over the\
+        eight conversions of the conversion bench, and the controller's from the flow bench. The controller's\
+        figure is OpenSTA's power of the routed netlist at the typical Liberty, with the activity of every net\
+        read from a VCD of that netlist simulated with the kit's cell models under the logic bench's\
+        stimulus. Both are from the $run_name."]
+    set transistors_ma [dict get $trims $typical supply_ma]
+    set total_ma [expr {$transistors_ma + $controller_ua / 1000.0}]
+    append doc [list_table [list {Part "Supply current"} \
+        [list "Channel transistors (extracted driver core and comparator, DAC and switches schematic)" \
+            "[number $transistors_ma] mA"] \
+        [list "Controller (routed netlist, simulated activity)" "[number [expr {$controller_ua / 1000.0}]] mA"] \
+        [list "Total, against the specification's 0.8 mA" "[number $total_ma] mA"]] "70 30"]
+
     append doc [heading Results]
-    if {$commit_how eq $core_commit_how} {
+    set commits [lsort -unique [list $commit_how $core_commit_how $comparator_commit_how]]
+    if {[llength $commits] == 1} {
         set commit_words "For each run, the commit is $commit_how."
     } else {
-        set commit_words "The sign-off run's commit is $commit_how, and the drawn core's run's is $core_commit_how."
+        set commit_words "The sign-off run's commit is $commit_how, the drawn core's run's $core_commit_how and\
+            the drawn comparator's run's $comparator_commit_how."
     }
-    append doc [paragraph "The table gives every row of the specification from the $run_name and the\
-        $core_run_name. $commit_words The From column names the netlist of each figure. The channel's benches\
-        simulate the extracted driver core with the DAC, switches and comparator on the schematic (extracted\
-        core, other blocks schematic), the bias and start-up benches the extracted core alone, and the\
-        comparator, track-switch and hold-leak benches the schematic alone. The drawn core's row is simulated\
-        on its extraction with the DAC load on the schematic. Rows of the model, the RTL and\
-        the routed controller come from their own benches. A row that no bench has measured is given as not\
+    append doc [paragraph "The table gives every row of the specification from the $run_name, the\
+        $core_run_name and the $comparator_run_name. $commit_words The From column names the netlist of\
+        each figure. The channel's benches simulate the extracted driver core and comparator with the DAC\
+        and switches on the schematic, the bias and start-up benches the extracted core alone, the\
+        comparator bench the extracted comparator alone, and the track-switch and hold-leak benches the\
+        schematic alone. The drawn core's row is simulated on its extraction with the DAC load on the\
+        schematic, and the drawn comparator's on its extraction alone. Rows of the model, the RTL and the\
+        routed controller come from their own benches. A row that no bench has measured is given as not\
         measured."]
-    append doc [paragraph "All noise figures are .noise estimates, because ngspice has no periodic noise analysis."]
+    append doc [paragraph "All noise figures are .noise estimates, because ngspice has no periodic noise analysis.\
+        The comparator's is a .noise of a replica of its input pair at the integration bias, integrated over\
+        the integration window, with the reset noise of its drain nodes, where the integration time and the\
+        drain capacitance are measured on the extracted comparator."]
     set table [list [list Row Limit {*}$corners Worst Status From]]
     foreach row $rows {
         lappend table [list "[dict get $row about] (``[dict get $row name]``)" [dict get $row limit] \
@@ -1144,7 +1208,7 @@ proc datasheet::main {arguments} {
     }
     append doc [list_table $table "26 10 9 9 9 12 17 8"]
     set notes {}
-    foreach spec [concat [dict get $config specs] [dict get $core_config specs]] {
+    foreach spec [concat [dict get $config specs] [dict get $core_config specs] [dict get $comparator_config specs]] {
         if {[dict exists $spec reason]} {
             lappend notes "- ``[dict get $spec name]`` is judged at [join [dict get $spec corners] {, }] only:\
                 [dict get $spec reason]."
@@ -1172,23 +1236,28 @@ proc datasheet::main {arguments} {
     }
     append doc [paragraph "$verdict_text Only a run whose last line is SIGNOFF PASS is signed off."]
 
-    append doc [heading "Drawn core"]
-    set area [dict get $core_report figures driver_core.area_um2]
-    set core_rows {{Item Result}}
-    lappend core_rows [list Area "[format %.0f $area] um2"]
-    foreach check {drc lvs pex} {
-        if {![dict exists $core_report checks $check]} {
-            fail "$core_report_path has no $check check"
+    append doc [heading "Drawn blocks"]
+    append doc [paragraph "The driver core and the comparator are drawn in Magic, each from its own script under\
+        layout/, and each has its own sign-off configuration. Their areas and checks:"]
+    foreach {cell words drawn_report drawn_report_path drawn_run_name} [list \
+            driver_core "driver core" $core_report $core_report_path $core_run_name \
+            comparator comparator $comparator_report $comparator_report_path $comparator_run_name] {
+        set drawn_rows {{Item Result}}
+        lappend drawn_rows [list Area "[format %.0f [dict get $drawn_report figures $cell.area_um2]] um2"]
+        foreach check {drc lvs pex} {
+            if {![dict exists $drawn_report checks $check]} {
+                fail "$drawn_report_path has no $check check"
+            }
+            set body [dict get $drawn_report checks $check]
+            set texts [lmap item [dict get $body items] {dict get $item text}]
+            lappend drawn_rows [list [string toupper $check] "[dict get $body status]: [join $texts {; }]"]
         }
-        set body [dict get $core_report checks $check]
-        set texts [lmap item [dict get $body items] {dict get $item text}]
-        lappend core_rows [list [string toupper $check] "[dict get $body status]: [join $texts {; }]"]
+        append doc [heading "[string totitle $words 0 0]" ~]
+        append doc [paragraph "From layout/$cell.tcl, in the $drawn_run_name:"]
+        append doc [list_table $drawn_rows "20 80"]
+        append doc [figure $layout_png($cell) "The drawn $words (make doc/${cell}_layout.png, from the GDS that\
+            layout/$cell.tcl draws)."]
     }
-    append doc [paragraph "The driver core is drawn in Magic from layout/driver_core.tcl. Its checks in the\
-        $core_run_name:"]
-    append doc [list_table $core_rows "20 80"]
-    append doc [figure $layout_png "The drawn driver core (make doc/driver_core_layout.png, from the GDS that\
-        layout/driver_core.tcl draws)."]
 
     append doc [heading Settling]
     append doc [paragraph "The settling bench steps the column full scale at both track edges and takes the error of\

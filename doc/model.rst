@@ -68,7 +68,9 @@ The model bench (model/model.tcl, a command bench of the sign-off configuration)
    model parameters written to parameters.txt in the run folder (the bench fails if the channel
    finds another gain code);
 3. the model on the same eight levels with its noise generators off, because a transient of the
-   transistors carries no noise, and model.agreement_lsb as the largest code difference;
+   transistors carries no noise, each code difference (code_difference_<level>), the model's
+   threshold for each level (model_threshold_<level>, below), and model.agreement_lsb as the
+   largest code difference;
 4. the model on a coherent tone of 2048 conversions at bin 1021 (2.493 MHz at 5 MS/s), centred on
    the column level that gives 0.6 V and 3% under full scale after the gain trim, and
    model.sndr_db from model/sndr.tcl.
@@ -77,6 +79,53 @@ SNDR is the power of the signal bin and its mirror against the total power less 
 record needs no window. tests/model.test holds its cases: an ideal 10-bit quantizer's full-scale
 sine gives 62.0 dB, half the amplitude 6 dB less, the wrong bin fails to find the signal, and a
 missing, short or garbled record fails.
+
+Agreement with the transistors
+------------------------------
+
+A code difference says little about how far the model is from the transistors, because a level
+that lies close to a code edge flips on a tiny error. The model therefore also writes its
+threshold for each level, the pattern in LSB at which its last decision would turn (the trial
+code less the top plate's distance from the turn, scaled back by the attenuation), so that its
+code is the threshold rounded down. A transistor code T places the transistors' own threshold
+between T and T + 1, so a constant shift d of the model's thresholds reproduces all eight codes
+when every T - F <= d < T + 1 - F holds. The bench prints the bounds of that interval
+(model.shift_low_lsb and model.shift_high_lsb). An interval that holds zero means that the codes
+agree. An interval away from zero but narrow is a systematic error of that size, and an empty one
+(low above high) an error that is not constant over the span.
+
+Run on the schematic comparator before it was drawn (``signoff sim signoff/atisar.toml model`` at
+each corner on commit 1312f34, with the thresholds of tt_1v20_27 and ff_1v26_85 taken by running
+the compiled model again on the parameters.txt of the same runs), the differences were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code differences, model less transistors
+     - Threshold at the level that differs
+     - Constant shift that agrees with all eight
+   * - tt_1v20_27
+     - -1 at 0.404 V, 0 at the other seven
+     - 161.991 against the transistors' 162
+     - +0.009 to +0.044 LSB
+   * - ss_1v14_m40
+     - 0 at all eight
+     -
+     - -0.049 to +0.045 LSB
+   * - ff_1v26_85
+     - +1 at 0.196 V, 0 at the other seven
+     - 864.015 against the transistors' 863
+     - -0.050 to -0.015 LSB
+
+The model's thresholds therefore sit within 0.05 LSB (29 uV at the DAC) of the transistors' at
+every corner, and the one difference at tt_1v20_27 and at ff_1v26_85 is a level whose threshold
+lies 0.009 and 0.015 LSB from a code edge. The shifts that would remove them have opposite signs
+at the two corners, so no systematic term is left to take out. A residual of this size is what the
+turn's measurement in top_step.sp leaves, whose three conversions scatter by about 0.2 mV from one
+to the next. With eight levels a corner and a residual of 0.03 to 0.04 LSB, each corner has about
+one chance in four of a level within that distance of an edge, so a figure of 1 LSB says that a
+level fell there, not that the model is an LSB off.
 
 ``make model CORNER=...`` runs the bench at one corner and ``make sndr`` at ss_1v14_m40, where the
 specification takes the SNDR row.

@@ -8,6 +8,4 @@ xcomparator vdd vss top vcm clkc comp comparator
 
 * wire estimates
 cwire_out out vss 20f
-cwire_top top vss 10f
-cwire_vcm vcm vss 15f
 .ends channel

@@ -80,15 +80,22 @@ test row-met {a row met at every corner, with its worst} -body {
 
 test row-drawn {a schematic row of a bench that holds a drawn cell says the extraction is in it} -body {
     set row [datasheet::result_row [spec name gain figure openloop.gain_db min 66 unit dB] $values $corners \
-        $report $pending atisar transistors {stability openloop}]
+        $report $pending atisar transistors {stability driver_core openloop driver_core}]
     dict get $row source
-} -result {extracted core, other blocks schematic}
+} -result {extracted driver core, other blocks schematic}
 
-test row-configured {a row run on drawn cells alone is the extracted core's} -body {
-    set row [datasheet::result_row [spec name spread min 0.85 max 1.15] $values $corners $report $pending \
-        atisar transistors {}]
+test row-drawn-two {a bench that holds two drawn cells names both} -body {
+    set row [datasheet::result_row [spec name gain figure openloop.gain_db min 66 unit dB] $values $corners \
+        $report $pending atisar transistors {openloop {driver_core comparator}}]
     dict get $row source
-} -result {extracted core}
+} -result {extracted driver core and comparator, other blocks schematic}
+
+test row-configured {a row run on drawn cells alone is the extraction's} -body {
+    list [dict get [datasheet::result_row [spec name spread min 0.85 max 1.15] $values $corners $report \
+            $pending atisar transistors {}] source] \
+        [dict get [datasheet::result_row [spec name spread figure bias.bias_ratio min 0.85 max 1.15] $values \
+            $corners $report $pending atisar transistors {bias driver_core}] source]
+} -result {extracted {extracted driver core}}
 
 test row-samples {a mismatch row spans its samples and is missed at the sample over the limit} -body {
     set row [datasheet::result_row [spec name error max 0.29 unit mV samples 3] $values $corners $report $pending atisar transistors]
@@ -147,7 +154,7 @@ test config-drawn {a bench holds a drawn cell through the files its deck include
     list [datasheet::drawn_benches $config $root] \
         [datasheet::drawn_benches [dict merge $config {cells {{name comparator layout comparator.gds}}}] $root] \
         [datasheet::drawn_benches [dict merge $config {cells {{name cdac}}}] $root]
-} -result {openloop {} {}}
+} -result {{openloop driver_core} {} {}}
 
 test config-drawn-missing {a deck that is missing fails} -body {
     datasheet::drawn_benches {benches {{name lost deck benches/nonexistent.sp}} cells {{name driver_core layout core.gds}}} $root
