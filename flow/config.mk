@@ -29,6 +29,11 @@ export TNS_END_PERCENT = 100
 # clock tree: the Liberty's fanout limit of 8 holds on the clock nets too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# TritonCTS would balance the free-running tree against the clock gates' trees with delay
+# buffers and dummy loads on clk, which toggle on every edge. The skew is left to the hold repair.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+	-sink_clustering_size $(CTS_CLUSTER_SIZE) -no_insertion_delay -dont_use_dummy_load
+export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 
 # route
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

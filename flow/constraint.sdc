@@ -43,15 +43,23 @@ set_output_delay -min 0.0 -clock clk $outputs
 # The gate's enable must change while clk is high, where clk alone holds the strobe low: after
 # clk rises and before it falls at the gate. OpenSTA infers no gating check on this gate,
 # so the window is set as two data checks. The gate is the NOR of clk and the
-# inverted fire that drives clkc, behind the port's buffer once the flow has placed one.
+# inverted fire that drives clkc (a nor2, or a nor2b that inverts fire itself), behind the port's
+# buffer once the flow has placed one.
 proc strobe_gate {} {
     set gate [get_cells -of_objects [get_pins -of_objects [get_nets clkc] -filter "direction == output"]]
     if {[string match sg13g2_buf_* [get_property $gate ref_name]]} {
         set input [get_pins -of_objects $gate -filter "direction == input"]
         set gate [get_cells -of_objects [get_pins -of_objects [get_nets -of_objects $input] -filter "direction == output"]]
     }
-    if {![string match sg13g2_nor2_* [get_property $gate ref_name]]} {
-        error "clkc is driven by [get_full_name $gate] ([get_property $gate ref_name]), not by a NOR of clk and fire"
+    set cell [get_property $gate ref_name]
+    if {[string match sg13g2_nor2b_* $cell]} {
+        # the inverted input takes fire itself, so clk must be on A
+        set clock [get_pins -of_objects $gate -filter "lib_pin_name == A"]
+        if {![llength [get_property $clock clocks]]} {
+            error "clkc is driven by [get_full_name $gate] ($cell) with clk on its inverted input"
+        }
+    } elseif {![string match sg13g2_nor2_* $cell]} {
+        error "clkc is driven by [get_full_name $gate] ($cell), not by a NOR of clk and fire"
     }
     return $gate
 }

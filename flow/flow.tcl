@@ -1,5 +1,8 @@
 namespace eval flow {
     variable supply_v 1.2
+    variable model_sources {noise_source.sv driver.sv track.sv dac.sv comparator.sv channel.sv}
+    variable conversions 100
+    variable least_annotated 0.95
 }
 
 proc flow::read_text {path what} {
@@ -114,6 +117,100 @@ proc flow::power_report {path} {
         cells [figure $text {^standard cells (\S+)$} $path "cell count"]]
 }
 
+# The netlist's simulation must have checked every conversion of the record and found each code
+# right, or its activity is not the controller's. Icarus leaves the SDF's timing checks to the
+# timer and says so, and any other message of its own, an SDF error above all, fails.
+proc flow::netlist_check {path conversions} {
+    set text [read_text $path "netlist simulation log"]
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp {^(conversions_checked|failures) = } $line]
+            || [regexp {^failure at } $line]
+            || [regexp {^VCD info: dumpfile .* opened for output\.$} $line]
+            || [regexp {^SDF WARNING: .*: TIMINGCHECK not supported\.$} $line]
+            || [regexp {: \$finish called at \d+ } $line]} {
+            continue
+        }
+        error "flow: $path: unexpected line '$line' from the netlist's simulation"
+    }
+    set checked [figure $text {^conversions_checked = (\S+)$} $path "count of checked conversions"]
+    set failures [figure $text {^failures = (\S+)$} $path "count of failures"]
+    if {$failures != 0} {
+        error "flow: the routed netlist gave $failures wrong codes, see $path"
+    }
+    if {$checked != $conversions} {
+        error "flow: $path checks $checked conversions of $conversions"
+    }
+    return $checked
+}
+
+proc flow::activity_file {path} {
+    if {![file isfile $path]} {
+        error "flow: no VCD at $path"
+    }
+    if {[file size $path] == 0} {
+        error "flow: the VCD at $path is empty"
+    }
+    set text [read_text $path VCD]
+    set header [string first {$enddefinitions} $text]
+    if {$header < 0} {
+        error "flow: the VCD at $path has no end of definitions"
+    }
+    if {![regexp -line -start $header {^#\d+$} $text]} {
+        error "flow: the VCD at $path has no time step after its definitions"
+    }
+}
+
+# Pins annotated from the VCD, and their share of all pins. Every line between the markers must
+# be one of the timer's known lines. The strobe clkc pulses 10 times in a conversion of 16
+# cycles, so the timer's warning that its period differs from clk's is expected for clkc alone,
+# and with exactly that ratio.
+proc flow::activity_annotation {path least} {
+    set text [read_text $path "power report"]
+    if {![regexp {(?:^|\n)activity annotation\n(.*?)end of activity annotation\n} $text -> block]} {
+        error "flow: $path has no activity annotation"
+    }
+    set counts [dict create]
+    foreach line [split [string trimright $block \n] \n] {
+        if {[regexp {^Annotated (\d+) pin activities\.$} $line -> count]} {
+            set key read
+        } elseif {[regexp {^vcd\s+(\d+)$} $line -> count]} {
+            set key vcd
+        } elseif {[regexp {^unannotated\s+(\d+)$} $line -> count]} {
+            set key unannotated
+        } elseif {[regexp {^\[WARNING STA-1452\] clock clkc vcd period (\S+) differs from SDC clock period (\S+)$} $line -> simulated period]
+                  && [is_number $simulated] && [is_number $period] && $period > 0
+                  && abs($simulated / $period - 1.6) < 0.01} {
+            continue
+        } else {
+            error "flow: $path: unparsed line '$line' in the activity annotation"
+        }
+        if {[dict exists $counts $key]} {
+            error "flow: $path has two lines for the $key pin count"
+        }
+        dict set counts $key [scan $count %d]
+    }
+    if {![dict exists $counts read]} {
+        error "flow: $path does not say how many pins the VCD annotated"
+    }
+    if {[dict get $counts read] == 0} {
+        error "flow: the VCD annotates no pins ($path)"
+    }
+    foreach key {vcd unannotated} {
+        if {![dict exists $counts $key]} {
+            error "flow: $path has no $key pin count"
+        }
+    }
+    set annotated [dict get $counts vcd]
+    if {$annotated != [dict get $counts read]} {
+        error "flow: $path: read_vcd annotated [dict get $counts read] pins and the report counts $annotated"
+    }
+    set fraction [expr {double($annotated) / ($annotated + [dict get $counts unannotated])}]
+    if {$fraction < $least} {
+        error "flow: the VCD annotates $annotated pins, [format %.1f [expr {100 * $fraction}]]% of them, fewer than [format %.0f [expr {100 * $least}]]% ($path)"
+    }
+    return [dict create pins $annotated fraction $fraction]
+}
+
 proc flow::supply_ua {total_w} {
     variable supply_v
     return [expr {$total_w / $supply_v * 1e6}]
@@ -177,13 +274,47 @@ proc flow::main {} {
         dict set corners $corner [corner_slacks $env(FLOW_REPORT)]
     }
 
+    # typical delays for the netlist's simulation
+    set env(FLOW_MODE) delays
+    set env(FLOW_LIBERTY) [file join $lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    set env(FLOW_REPORT) [file join $work delays_typ.rpt]
+    set env(FLOW_SDF_OUT) [file join $work 6_final_typ.sdf]
+    file delete $env(FLOW_REPORT) $env(FLOW_SDF_OUT)
+    run [file join $work delays_typ.log] openroad -exit -no_init [file join $here timing.tcl]
+    if {![file isfile $env(FLOW_SDF_OUT)]} {
+        error "flow: the timer wrote no SDF"
+    }
+
+    # Activity: the routed netlist converts fixed-seed levels through the channel model without
+    # noise. Icarus takes the SDF's late delays, which are the only ones written at typical.
+    variable model_sources
+    variable conversions
+    variable least_annotated
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
+    set sources [list [file join $models sg13g2_udp.v] [file join $models sg13g2_stdcell.v]]
+    foreach source $model_sources {
+        lappend sources [file join $root model $source]
+    }
+    lappend sources [file join $results 6_final.v] [file join $root benches activity_bench.sv]
+    set image [file join $work activity.vvp]
+    set vcd [file join $work activity.vcd]
+    file delete $image $vcd
+    run [file join $work activity_compile.log] \
+        iverilog -g2012 -gspecify -ginterconnect -Tmax -o $image {*}$sources
+    run [file join $work activity.log] timeout 300 vvp -n $image \
+        +sdf=$env(FLOW_SDF_OUT) +vcd=$vcd +conversions=$conversions +kelvin=0 +seed=1
+    netlist_check [file join $work activity.log] $conversions
+    activity_file $vcd
+
     # power at the typical Liberty
     set env(FLOW_MODE) power
-    set env(FLOW_LIBERTY) [file join $lib sg13g2_stdcell_typ_1p20V_25C.lib]
     set env(FLOW_REPORT) [file join $work power_typ.rpt]
+    set env(FLOW_VCD) $vcd
+    set env(FLOW_SCOPE) activity_bench/control
     file delete $env(FLOW_REPORT)
     run [file join $work power_typ.log] openroad -exit -no_init [file join $here timing.tcl]
     set power [power_report $env(FLOW_REPORT)]
+    set activity [activity_annotation $env(FLOW_REPORT) $least_annotated]
 
     # DRC: the router's own count, and KLayout's on the GDS with the platform's maximal deck.
     # Density rules are left out because they hold over the chip and its fill, not a block.
@@ -202,6 +333,8 @@ proc flow::main {} {
         electrical_violations [lindex [worst $corners electrical 1] 1] \
         drc_violations [expr {$route + $klayout}] \
         supply_ua [supply_ua [dict get $power total_w]] \
+        annotated_pins [dict get $activity pins] \
+        annotated_fraction [dict get $activity fraction] \
         corners $corners \
         route_drc $route \
         klayout_drc $klayout \
@@ -218,6 +351,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     puts "hold_slack_ns = [format %.3f [dict get $figures hold_slack_ns]]"
     puts "drc_violations = [dict get $figures drc_violations]"
     puts "supply_ua = [format %.1f [dict get $figures supply_ua]]"
+    puts "activity_annotated_pins = [dict get $figures annotated_pins]"
+    puts "activity_annotated_fraction = [format %.3f [dict get $figures annotated_fraction]]"
     dict for {corner slacks} [dict get $figures corners] {
         puts "setup_slack_${corner}_ns = [format %.3f [dict get $slacks setup]]"
         puts "hold_slack_${corner}_ns = [format %.3f [dict get $slacks hold]]"

@@ -3,8 +3,22 @@ foreach name {FLOW_MODE FLOW_LIBERTY FLOW_ODB FLOW_SDC FLOW_SPEF FLOW_REPORT} {
         error "timing: $name is not set"
     }
 }
-if {$::env(FLOW_MODE) ni {timing power}} {
-    error "timing: FLOW_MODE is timing or power, not $::env(FLOW_MODE)"
+if {$::env(FLOW_MODE) ni {timing delays power}} {
+    error "timing: FLOW_MODE is timing, delays or power, not $::env(FLOW_MODE)"
+}
+set inputs {}
+switch $::env(FLOW_MODE) {
+    delays {
+        set inputs FLOW_SDF_OUT
+    }
+    power {
+        set inputs {FLOW_VCD FLOW_SCOPE}
+    }
+}
+foreach name $inputs {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "timing: $name is not set"
+    }
 }
 
 read_liberty $::env(FLOW_LIBERTY)
@@ -54,11 +68,17 @@ if {$::env(FLOW_MODE) eq "timing"} {
     sta::report_line "end of electrical checks"
     report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
     report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
+} elseif {$::env(FLOW_MODE) eq "delays"} {
+    # the simulation that sets the activity runs on plain delays, without the sign-off derate
+    unset_timing_derate
+    write_sdf -divider / -digits 4 -no_timestamp -no_version $::env(FLOW_SDF_OUT)
 } else {
-    # The clock runs at 80 MHz always. Data toggles about once per conversion of 16 cycles,
-    # which is 0.0625 transitions per clock cycle on inputs and internal nets alike.
-    set_power_activity -input -activity 0.0625
-    set_power_activity -global -activity 0.0625
+    # Every pin's activity comes from the netlist's simulation. Anything the VCD leaves out
+    # falls back to the timer's own defaults, and the annotation count shows how much that is.
+    sta::report_line "activity annotation"
+    read_vcd -scope $::env(FLOW_SCOPE) $::env(FLOW_VCD)
+    report_activity_annotation
+    sta::report_line "end of activity annotation"
     report_power -digits 6
 
     # size, without the fill cells

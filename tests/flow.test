@@ -143,6 +143,124 @@ test power-missing {a missing report fails} -body {
     flow::power_report [case flow_no_such_report.rpt]
 } -returnCodes error -match glob -result {flow: no power report at *}
 
+# activity from the netlist's simulation
+# the report with activity, with changes given as pattern and replacement pairs
+proc power_variant {name args} {
+    set handle [open [case flow_power_vcd.rpt]]
+    set text [read $handle]
+    close $handle
+    foreach {pattern replacement} $args {
+        if {![regsub -line -- $pattern $text $replacement text]} {
+            error "power_variant: $pattern matches nothing"
+        }
+    }
+    return [makeFile [string trimright $text \n] $name]
+}
+
+test activity-known {annotated pins and their share} -body {
+    flow::activity_annotation [case flow_power_vcd.rpt] 0.95
+} -result {pins 545 fraction 1.0}
+
+test activity-power {the power table of a report with activity} -body {
+    dict get [flow::power_report [case flow_power_vcd.rpt]] total_w
+} -result 2.381232e-04
+
+test activity-garbled {a count line of another form fails} -body {
+    flow::activity_annotation [case flow_power_vcd_garbled.rpt] 0.95
+} -returnCodes error -match glob -result {*unparsed line 'vcd           545 of 545'*}
+
+test activity-missing {a missing report fails} -body {
+    flow::activity_annotation [case flow_no_such_report.rpt] 0.95
+} -returnCodes error -match glob -result {flow: no power report at *}
+
+test activity-none {a report without the annotation fails} -body {
+    flow::activity_annotation [case flow_power_typ.rpt] 0.95
+} -returnCodes error -match glob -result {*has no activity annotation}
+
+test activity-few {too small a share of annotated pins fails} -body {
+    flow::activity_annotation [power_variant few.rpt {^unannotated\s+0$} {unannotated    60}] 0.95
+} -returnCodes error -match glob -result {*annotates 545 pins, 90.1% of them, fewer than 95%*}
+
+test activity-zero {a VCD that annotates nothing fails} -body {
+    flow::activity_annotation [power_variant zero.rpt {^Annotated 545 pin activities\.$} {Annotated 0 pin activities.} \
+        {^vcd\s+545\n} {}] 0.95
+} -returnCodes error -match glob -result {*annotates no pins*}
+
+test activity-disagree {a count that disagrees with read_vcd fails} -body {
+    flow::activity_annotation [power_variant disagree.rpt {^vcd\s+545$} {vcd           540}] 0.95
+} -returnCodes error -match glob -result {*annotated 545 pins and the report counts 540}
+
+test activity-twice {two lines for one count fail} -body {
+    flow::activity_annotation [power_variant twice.rpt {^(unannotated\s+0)$} "\\1\nunannotated     0"] 0.95
+} -returnCodes error -match glob -result {*two lines for the unannotated pin count}
+
+test activity-user {an activity set by hand fails} -body {
+    flow::activity_annotation [power_variant input.rpt {^(unannotated\s+0)$} "input           3\n\\1"] 0.95
+} -returnCodes error -match glob -result {*unparsed line 'input           3'*}
+
+test activity-clock-period {a clk period that differs from the constraints fails} -body {
+    flow::activity_annotation [power_variant period.rpt {^\[WARNING STA-1452\] clock clkc .*$} \
+        {[WARNING STA-1452] clock clk vcd period 13.000 differs from SDC clock period 12.500}] 0.95
+} -returnCodes error -match glob -result {*unparsed line '*clock clk vcd period 13.000*'*}
+
+test activity-strobe-period {a strobe period other than 16/10 of the clock's fails} -body {
+    flow::activity_annotation [power_variant strobe.rpt {vcd period 20\.000} {vcd period 25.000}] 0.95
+} -returnCodes error -match glob -result {*unparsed line '*clock clkc vcd period 25.000*'*}
+
+test activity-zero-time {a VCD without duration fails} -body {
+    flow::activity_annotation [power_variant time.rpt {^(Annotated 545)} "\[WARNING STA-1450\] VCD max time is zero.\n\\1"] 0.95
+} -returnCodes error -match glob -result {*unparsed line '*VCD max time is zero.'*}
+
+test netlist-known {the netlist's simulation log} -body {
+    flow::netlist_check [case flow_activity.log] 100
+} -result 100
+
+test netlist-failures {a wrong code in the netlist's simulation fails} -body {
+    set handle [open [case flow_activity.log]]
+    set text [read $handle]
+    close $handle
+    flow::netlist_check [makeFile [string map {"failures = 0" "failures = 2"} $text] failing.log] 100
+} -returnCodes error -match glob -result {*gave 2 wrong codes*}
+
+test netlist-sdf-error {an SDF error in the netlist's simulation fails} -body {
+    set handle [open [case flow_activity.log]]
+    set text [read $handle]
+    close $handle
+    set error "SDF ERROR: 6_final_typ.sdf:39: Submodule code_gate in port path not found!"
+    flow::netlist_check [makeFile "$error\n$text" sdf_error.log] 100
+} -returnCodes error -match glob -result {*unexpected line 'SDF ERROR: *'*}
+
+test netlist-short {a record with fewer conversions fails} -body {
+    flow::netlist_check [case flow_activity.log] 120
+} -returnCodes error -match glob -result {*checks 100 conversions of 120}
+
+test netlist-missing {a missing log fails} -body {
+    flow::netlist_check [case flow_no_such_report.log] 100
+} -returnCodes error -match glob -result {flow: no netlist simulation log at *}
+
+# the VCD itself, written here because waveforms are not kept in the project
+test vcd-known {a VCD with a time step after its definitions} -body {
+    flow::activity_file [makeFile "\$timescale 1ps \$end\n\$var wire 1 ! clk \$end\n\$enddefinitions \$end\n#0\n0!\n#6250\n1!" known.vcd]
+} -result {}
+
+test vcd-missing {a missing VCD fails} -body {
+    flow::activity_file [case flow_no_such_file.vcd]
+} -returnCodes error -match glob -result {flow: no VCD at *}
+
+test vcd-empty {an empty VCD fails} -body {
+    set path [makeFile "" empty.vcd]
+    close [open $path w]
+    flow::activity_file $path
+} -returnCodes error -match glob -result {*is empty}
+
+test vcd-header {a VCD cut off after its definitions fails} -body {
+    flow::activity_file [makeFile "\$timescale 1ps \$end\n\$var wire 1 ! clk \$end\n\$enddefinitions \$end" header.vcd]
+} -returnCodes error -match glob -result {*no time step after its definitions}
+
+test vcd-truncated {a VCD cut off inside its definitions fails} -body {
+    flow::activity_file [makeFile "\$timescale 1ps \$end\n\$var wire 1 ! clk" truncated.vcd]
+} -returnCodes error -match glob -result {*no end of definitions}
+
 # the script as a whole
 test script-no-flow {without FLOW_HOME the script stops before the flow and prints no figure} -body {
     set script [file join $here .. flow flow.tcl]
