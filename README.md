@@ -5,7 +5,8 @@ read-out of an image sensor on IHP SG13G2 at 1.2 V (1.14 to 1.26 V, -40 to 85 C)
 sg13_lv. The driver is a two-stage Miller op-amp compensated at the noise gain it runs at (3 for a
 gain of -2) rather than at unity gain, with an rppd nulling resistor, so that the capacitor DAC
 settles to 0.29 mV (0.5 LSB) within the 50 ns track window. It does so at every corner with its core
-drawn in Magic from one Tcl script and extracted, and every bench simulates that extraction. A
+drawn in Magic from one Tcl script and extracted. The StrongARM comparator is drawn the same way,
+and every bench simulates both extractions. A
 real-number SystemVerilog model of the channel, driven by the same controller, takes its
 parameters from block decks at each corner and carries the records too long for transistors.
 
@@ -147,7 +148,10 @@ make test    # the project's tests, closing with a line 'N passed, N failed'
 ```
 
 `make corners CORNER=ss_1v14_m40` runs every bench at one corner, and `make mc` runs the driver's
-open-loop and settling benches over 30 fixed-seed mismatch samples. `make layout` draws the driver core
+open-loop and settling benches and the comparator's offset on a floating plate over 30 fixed-seed
+mismatch samples, and prints the comparator's worst sample. `make comparator_records` measures the
+extracted comparator's turn, hysteresis, decision time at 1 and 0.1 LSB of overdrive and kick on the
+top plate at the three corners, and writes doc/comparator_records.rst. `make layout` draws the driver core
 and the comparator with Magic from layout/driver_core.tcl and layout/comparator.tcl, `make drc lvs
 pex` run the sign-off's checks on both (signoff/driver_core.toml and signoff/comparator.toml), and
 `make rules` runs the project's own measurement of two of the kit's rules (LU.b and the space beside
@@ -184,11 +188,11 @@ OpenROAD with Yosys and the OpenROAD flow scripts in $FLOW_HOME, and gnuplot for
 |---|---|
 | xschem/ | leaf schematics and symbols (bias, ota, tgate, dac_switch, comparator), and the netlisting script |
 | spice/ | driver_core, cdac (typed out by cdac.tcl), channel and the controller's d_cosim wrapper |
-| layout/ | the Magic script that draws driver_core, the rule measurement and the layout picture's script |
+| layout/ | the Magic scripts that draw driver_core and the comparator with their shared geometry procedures, the finger merge, the rule measurement and the layout picture's script |
 | rtl/ | sar_control and its one-vector wrapper for d_cosim |
 | model/ | the real-number model of the channel, its bench, block decks, SNDR and long records |
 | flow/ | the controller's ORFS configuration, constraints and the flow script with its timing |
 | benches/ | ngspice decks of the sign-off benches, their Tcl measurement procedures, the logic testbenches and the crossings configuration |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tcltest cases, the controller's testbench, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design descriptions, the design review table, notes on design failures (notes/) and on tools (tools/) |
+| doc/ | design descriptions (driver, comparator, switch sizing, model), the comparator's records, the design review table, notes on design failures (notes/) and on tools (tools/) |
