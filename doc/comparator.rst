@@ -6,7 +6,7 @@ The comparator is a StrongARM latch that evaluates while clkc is high. Its input
 C1 and C2 (100 um2 of cap_cmim each) so that the integration lasts long enough for the pair's noise
 to average. The cross-coupled pairs MN4, MN5, MP4 and MP5 then regenerate onto latch_p and latch_n,
 and MP6 to MP9 reset all four nodes to vdd while the clock is low. C3 and C4 (6.25 um2 each) couple
-the inverted internal clock into the inputs and put back the charge that the tail's fall draws
+the rising internal clock into the inputs and put back the charge that the tail's fall draws
 through the pair's gate capacitance, which matters on the floating top plate (note "Comparator
 kickback on the floating top plate"). Each latch node drives its own inverter into a set-reset
 latch, whose q drives a spare inverter so that both sides carry the same load (note "Comparator
@@ -110,7 +110,9 @@ replica.
 
 The extracted column is ``signoff sim signoff/comparator.toml comparator --corner tt_1v20_27`` and
 the schematic one the same bench through signoff/atisar.toml before the comparator was listed
-there, both on the bench of commit 7d37821.
+there, both on the bench of commit f4738be. In the sign-off run that ``.ci/run`` made on a clean
+clone of commit a268cd9 the comparator_noise row reads 0.091, 0.065 and 0.118 mV at tt_1v20_27,
+ss_1v14_m40 and ff_1v26_85, against 0.2 mV.
 
 Turn, decision time and kick
 ----------------------------
@@ -126,7 +128,7 @@ each turn, the slower of rise and fall, and the largest excursion that one decis
 floating plate while the clock is high (kick_peak_mv) with what stays on it after reset
 (kick_residual_uv).
 
-.. list-table:: Extracted comparator (``make comparator_records`` on commit 1312f34 with the comparator listed with its layout)
+.. list-table:: Extracted comparator (``make comparator_records`` on the tree of commit f4738be)
    :header-rows: 1
 
    * - Figure
@@ -166,7 +168,10 @@ The decision time at 0.1 LSB stays well inside the 6.25 ns half period of the 80
 corner. The turn on the plate differs from the driven turn by the kick, which the floating plate
 keeps and the 50 Ohm of vcm takes away, and it moves from -0.73 to +1.76 mV over the corners. Every
 channel conversion sees it as an offset, which the endpoint trim removes, and the model takes the
-turn from the converting channel itself (the model description, top plate and comparator). The
+turn from the converting channel itself (the model description, top plate and comparator). With
+the comparator extracted, the channel's largest error after the endpoint trim at ff_1v26_85 rose
+from 1.02 to 2.04 LSB (sign-off runs of d2a68a2 and a268cd9), within the 3 LSB of that row, and the
+turn that top_step.sp measures there dips by about 0.5 mV at mid-span against both ends. The
 peak kick returns to within a few microvolts once the comparator resets, so a decision leaves the
 next one almost undisturbed.
 
@@ -177,7 +182,7 @@ Mismatch
 comparator and prints the mean, the sigma and the sample with the largest magnitude
 (benches/mc_worst.tcl).
 
-On commit 1312f34 with the comparator listed with its layout, the turn on the plate has a mean of
+On the tree of commit f4738be, the turn on the plate has a mean of
 0.15 mV and a sigma of 2.17 mV, and the largest is 5.93 mV in sample 27. No row of the
 specification bounds it, because the endpoint trim removes it with the rest of the channel's
 offset. The largest sample moves the codes by about 10 LSB, which the eight levels of the

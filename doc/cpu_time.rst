@@ -54,6 +54,18 @@ about a third between the two. The run of commit 6783920 took 44.6
 minutes, with the spec rows at 30.6 and the faults at 11.8 minutes, when the block decks of the
 model bench ran one after another and the DAC's top-plate switch was of the MSB's size.
 
+The ``.ci/run`` on a clean clone of commit a268cd9, the first with the comparator drawn and
+extracted in the channel and the controller behind clock gates, took 79.8 minutes and 485 CPU
+minutes. The spec rows took 55.2 minutes, the planted faults 20.3 minutes, and the comparator's
+own sign-off under a minute. The three conversions took 33.4, 34.3 and 35.7 minutes at tt_1v20_27,
+ss_1v14_m40 and ff_1v26_85, the model bench's transistor channel 34 to 36 minutes and its
+top_step.sp runs 21 to 25 minutes, about twice the times above, with the same number of time
+points (30913 in the conversion at tt_1v20_27). The conversion at tt_1v20_27, run by ``signoff sim`` on that tree
+side by side with the same deck on the controller's RTL of the commit before the clock gates, took
+19.7 and 20.0 minutes with the same codes, so the gates do not slow it. The same deck with the
+comparator extracted took 15.0 minutes earlier that day, beside other work. The machine's speed moves by that much between runs, and no run
+here separates the comparator's extraction from it.
+
 Attempts to shorten the runs
 ----------------------------
 

@@ -269,6 +269,7 @@ proc datasheet::drawn_benches {config root} {
     foreach bench [dict get $config benches] {
         if {![dict exists $bench deck]} continue
         set text [deck_text [file join $root [dict get $bench deck]] $root]
+        regsub -all {\n\s*\+} $text " " text
         foreach cell $drawn {
             if {[regexp -line -nocase "^\\s*x\\S*\\s.*\\s${cell}(\\s|\$)" $text]} {
                 dict lappend benches [dict get $bench name] $cell

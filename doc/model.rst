@@ -118,14 +118,48 @@ the compiled model again on the parameters.txt of the same runs), the difference
      - 864.015 against the transistors' 863
      - -0.050 to -0.015 LSB
 
-The model's thresholds therefore sit within 0.05 LSB (29 uV at the DAC) of the transistors' at
-every corner, and the one difference at tt_1v20_27 and at ff_1v26_85 is a level whose threshold
-lies 0.009 and 0.015 LSB from a code edge. The shifts that would remove them have opposite signs
-at the two corners, so no systematic term is left to take out. A residual of this size is what the
-turn's measurement in top_step.sp leaves, whose three conversions scatter by about 0.2 mV from one
-to the next. With eight levels a corner and a residual of 0.03 to 0.04 LSB, each corner has about
-one chance in four of a level within that distance of an edge, so a figure of 1 LSB says that a
-level fell there, not that the model is an LSB off.
+There the model's thresholds sat within 0.05 LSB (29 uV at the DAC) of the transistors' at every
+corner, and each difference was a level whose threshold lay 0.009 or 0.015 LSB from a code edge.
+The shifts that would remove them have opposite signs at the two corners, so no systematic term
+was left.
+
+With the comparator drawn and extracted (the sign-off run of a268cd9 in the results below), the
+transistor channel's codes moved by one to two codes, and so did the model's, because it takes the
+turn from top_step.sp on the same transistors. The agreement is still 1 LSB at every corner, but
+not for the same reason at each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code differences, model less transistors
+     - Constant shift that agrees with all eight
+   * - tt_1v20_27
+     - -1 at 0.445 V (threshold 22.975), 0 at the other seven
+     - +0.025 to +0.095 LSB
+   * - ss_1v14_m40
+     - +1 at 0.321, 0.362 and 0.404 V (thresholds 435.162, 297.153 and 159.176), 0 at the others
+     - -0.202 to -0.176 LSB
+   * - ff_1v26_85
+     - +1 at 0.321 V (threshold 448.105), 0 at the other seven
+     - none (-0.013 above -0.105)
+
+At tt_1v20_27 one level sits 0.025 LSB from an edge, as before. At ss_1v14_m40 the model's
+thresholds lie 0.18 to 0.20 LSB (about 0.11 mV at the DAC) above the transistors' at every level,
+which is a systematic error, and at ff_1v26_85 the error changes by more than 0.09 LSB along the
+span, so no constant shift reproduces all eight codes. Both are of the size that the turn's
+measurement leaves. top_step.sp brackets the turn to within 1 LSB in each of its three
+conversions, which lie a third of an LSB apart, so together they place it in a window of a third
+of an LSB (about 0.2 mV), and the model takes its middle. The mean of the three turns at each level
+is one point of the parabola, so a window of that size at each level bends the model's step along
+the span as well. The history of a conversion moves the turn too, by up to 0.5 mV, which the model
+does not carry.
+
+What remains systematic is therefore the turn's window in top_step.sp. A finer measurement, six
+conversions a sixth of an LSB apart at each level, would halve it, at the cost of about half as
+long again for the three top_step.sp runs, which already take as long as the channel's conversion
+in the sign-off run. That change is not made yet, so the row's limit of 1 LSB is met without
+margin at all three corners.
 
 ``make model CORNER=...`` runs the bench at one corner and ``make sndr`` at ss_1v14_m40, where the
 specification takes the SNDR row.
@@ -134,9 +168,9 @@ Results
 -------
 
 The model bench at the three corners of the sign-off run that ``.ci/run`` made on a clean clone of
-commit 6783920 gives the following. The turn is taken back to the
-dummy unit's share, as the model uses it, and SNDR is printed at every corner although the
-specification judges it at ss_1v14_m40 alone.
+commit a268cd9, with the drawn driver core and comparator extracted in the transistor channel,
+gives the following. The turn is taken back to the dummy unit's share, as the model uses it, and
+SNDR is printed at every corner although the specification judges it at ss_1v14_m40 alone.
 
 .. list-table::
    :header-rows: 1
@@ -148,38 +182,43 @@ specification judges it at ss_1v14_m40 alone.
    * - gain code, driver gain
      - 4, -1.996
      - 1, -1.955
-     - 6, -1.968
+     - 6, -1.969
    * - driver noise at the output (.noise estimate)
-     - 0.234 mV
-     - 0.219 mV
-     - 0.255 mV
+     - 0.236 mV
+     - 0.228 mV
+     - 0.257 mV
    * - comparator noise (.noise estimate)
-     - 0.094 mV
-     - 0.068 mV
-     - 0.122 mV
-   * - attenuation, top-plate step
-     - 0.928, 1.53 mV
-     - 0.934, 6.27 mV
-     - 0.922, -4.09 mV
-   * - turn
-     - -1.65 mV
-     - -6.72 mV
-     - 4.44 mV
+     - 0.091 mV
+     - 0.065 mV
+     - 0.118 mV
+   * - attenuation
+     - 0.959
+     - 0.962
+     - 0.955
+   * - turn at the high, middle and low level
+     - 2.67, 2.06, 2.34 mV
+     - -0.66, -0.66, -0.47 mV
+     - 6.28, 5.61, 5.99 mV
    * - model.agreement_lsb
      - 1
      - 1
      - 1
+   * - model.shift_low_lsb, model.shift_high_lsb
+     - 0.025, 0.095
+     - -0.202, -0.176
+     - -0.013, -0.105
    * - model.sndr_db
-     - 56.46 dB
-     - 55.69 dB
-     - 55.78 dB
+     - 54.40 dB
+     - 54.88 dB
+     - 53.28 dB
 
-The SNDR at ss_1v14_m40 meets the specification's 54 dB and misses the stretch row's 56 dB. The
-noise there (0.22 mV from the driver, 0.037 mV of kT/C and 0.07 mV from the comparator at the top
-plate, 0.40 LSB rms together) with quantization leaves about 57.0 dB for a tone 3% under full scale.
-The rest is the track path's lag, whose resistance runs from 92 Ohm at 0.3 V to 147 Ohm at 0.65 V
-at that corner. The model with the same parameters and the lag taken out gives 56.98 dB, and with
-its noise taken out as well 61.61 dB (runs of model/records.tcl's procedures outside the benches).
+The SNDR at ss_1v14_m40 meets the specification's 54 dB and misses the stretch row's 56 dB. In the
+model bench of commit 6783920, with the comparator on the schematic, the noise there (0.22 mV from
+the driver, 0.037 mV of kT/C and 0.07 mV from the comparator at the top plate, 0.40 LSB rms
+together) with quantization left about 57.0 dB for a tone 3% under full scale. The rest was the
+track path's lag, whose resistance runs from 92 Ohm at 0.3 V to 147 Ohm at 0.65 V at that corner.
+The model with the same parameters and the lag taken out gave 56.98 dB, and with its noise taken
+out as well 61.61 dB (runs of model/records.tcl's procedures outside the benches).
 
 Long records
 ------------

@@ -156,6 +156,13 @@ test config-drawn {a bench holds a drawn cell through the files its deck include
         [datasheet::drawn_benches [dict merge $config {cells {{name cdac}}}] $root]
 } -result {{openloop driver_core} {} {}}
 
+test config-drawn-continued {an instance continued on a + line is found, a comment naming the cell is not} -body {
+    set continued [makeFile "title\nxdut vdd 0 inp\n+ inn clk out comparator\n.end" drawn_continued.sp]
+    set commented [makeFile "title\n* the comparator is driven\n.end" drawn_commented.sp]
+    datasheet::drawn_benches [list benches [list [list name continued deck $continued] \
+        [list name commented deck $commented]] cells {{name comparator layout comparator.gds}}] $root
+} -result {continued comparator}
+
 test config-drawn-missing {a deck that is missing fails} -body {
     datasheet::drawn_benches {benches {{name lost deck benches/nonexistent.sp}} cells {{name driver_core layout core.gds}}} $root
 } -returnCodes error -match glob -result {*nonexistent.sp is missing}

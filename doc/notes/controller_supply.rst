@@ -2,10 +2,11 @@ Controller supply current
 =========================
 
 The specification holds the channel's supply current to 0.8 mA at typical. The channel's
-transistors draw 0.704 mA at tt_1v20_27 (sign-off run of d2a68a2), which leaves the controller
-96 uA. The routed controller now draws 112.1 uA at the typical Liberty (1.2 V, 25 C, clock at
-80 MHz), so the channel with its controller draws about 0.816 mA, still 16 uA above the limit.
-The specification's supply row counts the transistors alone and is met.
+transistors draw 0.708 mA at tt_1v20_27 with the driver core and the comparator extracted, which
+leaves the controller 92 uA. The routed controller draws 112.1 uA at the typical Liberty (1.2 V,
+25 C, clock at 80 MHz), so the channel with its controller draws 0.820 mA, 20 uA above the limit
+(sign-off run of a268cd9). The specification's supply row counts the transistors alone and is
+met, and the total stands on the pending list.
 
 Estimate
 --------

@@ -50,48 +50,66 @@ doc/switch_sizing.rst and doc/design_review.rst.
 
 ## Results
 
-All figures are from the whole `signoff run signoff/atisar.toml`, as `.ci/run` runs it, at
-tt_1v20_27, ss_1v14_m40 and ff_1v26_85 (spec/table.md and values.csv of the run that `.ci/run` made
-on a clean clone of commit d2a68a2 on 2026-12-26), with the extracted driver core in the channel and
-the DAC, switches and comparator on the schematic with estimated wire loads. The benches simulate
-Magic's extraction of the core with the fingers of each transistor merged into one device of m
-fingers (layout/merge_fingers.py), which the sign-off command matches against the schematic before
-every run. The mismatch row is 30 fixed-seed samples at the typical corner. Noise figures are
-.noise estimates, because ngspice has no periodic noise analysis. The datasheet, doc/datasheet.rst,
-is generated from the same run by `make datasheet`.
+All figures are from the whole `signoff run` of signoff/atisar.toml, signoff/driver_core.toml and
+signoff/comparator.toml, as `.ci/run` runs them, at tt_1v20_27, ss_1v14_m40 and ff_1v26_85
+(spec/table.md and values.csv of the runs that `.ci/run` made on a clean clone of commit a268cd9 on
+2026-12-26). The channel's benches simulate the extracted driver core and the extracted comparator,
+with the DAC and the switches on the schematic with estimated wire loads. Magic's extraction of
+each drawn block has the fingers of each transistor merged into one device of m fingers
+(layout/merge_fingers.py), which the sign-off command matches against the schematic before every
+run. The Netlist column names what each figure simulates. The mismatch row is 30 fixed-seed samples
+at the typical corner. Noise figures are .noise estimates, because ngspice has no periodic noise
+analysis, and the comparator's comes from a replica of its input pair with the integration time
+and drain capacitance of the extracted comparator (doc/comparator.rst). The datasheet,
+doc/datasheet.rst, is generated from the same runs by `make datasheet`.
 
-| Row | Limit | tt_1v20_27 | Worst corner | Status |
-|---|---|---|---|---|
-| Eight DC conversions after endpoint trim (typical) | at most 1.5 LSB | 1.00 LSB | | met |
-| Eight DC conversions after endpoint trim (every corner) | at most 3 LSB | 1.00 LSB | 1.02 LSB (ff) | met |
-| Total supply current, averaged over eight conversions (channel's transistors) | at most 0.8 mA | 0.704 mA | | met |
-| Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.070 mV | 0.197 mV (ss) | met |
-| Settling, 30 mismatch samples | at most 0.29 mV | 0.100 mV (worst, sample 22) | | met |
-| Settling at 40 ns (stretch) | at most 0.29 mV | 0.142 mV | 4.89 mV (ff) | missed at ss and ff |
-| Settling at 1.14 V and 85 C, every process corner (project's own row) | at most 0.29 mV | 0.502 mV | 0.565 mV (ss) | missed at every corner, pending |
-| Driver open-loop DC gain at 0.6 V output | at least 66 dB | 71.2 dB | 67.3 dB (ff) | met |
-| Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 73.8 deg | 61.9 deg (ff) | met |
-| Phase margin in hold | at least 45 deg | 84.5 deg | 74.5 deg (ff) | met |
-| Driver and resistor noise at the DAC (.noise estimate) | at most 0.25 mV | 0.219 mV | 0.246 mV (ff) | met |
-| Comparator input-referred noise (.noise estimate) | at most 0.2 mV | 0.094 mV | 0.122 mV (ff) | met |
-| Bias start-up, worst of three starts | at most 2 us | 0.74 us | 0.75 us (ff) | met |
-| SNDR, 2048-point tone at 2.49 MHz, model with ss_1v14_m40 parameters | at least 54 dB | | 54.96 dB (ss) | met |
-| SNDR on the model (stretch) | at least 56 dB | | 54.96 dB (ss) | missed |
-| Model against transistors, eight codes, largest difference | at most 1 LSB | 1 LSB | 1 LSB (tt, ff), 0 at ss | met |
-| Logic bench around the model, failed checks | 0 | 0 | | met |
-| Logic bench, conversions compared | at least 100 | 290 | | met |
-| Reset test in Icarus, outputs unknown after reset | 0 | 0 | | met |
-| Controller setup slack, worst of slow and fast Liberty, 5% derate | at least 0 ns | 0.836 ns (slow) | | met |
-| Controller hold slack, worst of slow and fast Liberty, 5% derate | at least 0 ns | 0.138 ns (fast) | | met |
-| Routed controller, DRC violations | 0 | 0 | | met |
-| Track switch current in hold, 0.6 V across it (project's own row) | at most 10 nA | 0.064 nA | 1.2 nA (ff) | met |
-| Bias unit against typical (project's own row) | 0.85 to 1.15 | 1.00 | 1.11 (ss), 0.90 (ff) | met |
+| Row | Limit | tt_1v20_27 | Worst corner | Status | Netlist |
+|---|---|---|---|---|---|
+| Eight DC conversions after endpoint trim (typical) | at most 1.5 LSB | 1.00 LSB | | met | core and comparator extracted |
+| Eight DC conversions after endpoint trim (every corner) | at most 3 LSB | 1.00 LSB | 2.04 LSB (ff) | met | core and comparator extracted |
+| Supply current of the channel's transistors, averaged over eight conversions | at most 0.8 mA | 0.708 mA | | met | core and comparator extracted |
+| Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.070 mV | 0.197 mV (ss) | met | core and comparator extracted |
+| Settling, 30 mismatch samples | at most 0.29 mV | 0.100 mV (worst, sample 22) | | met | core and comparator extracted |
+| Settling at 40 ns (stretch) | at most 0.29 mV | 0.142 mV | 4.89 mV (ff) | missed at ss and ff | core and comparator extracted |
+| Settling at 1.14 V and 85 C, every process corner (project's own row) | at most 0.29 mV | 0.502 mV | 0.565 mV (ss) | missed at every corner, pending | core and comparator extracted |
+| Driver open-loop DC gain at 0.6 V output | at least 66 dB | 71.2 dB | 67.3 dB (ff) | met | core extracted |
+| Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 73.8 deg | 61.9 deg (ff) | met | core extracted |
+| Phase margin in hold | at least 45 deg | 84.5 deg | 74.5 deg (ff) | met | core extracted |
+| Driver and resistor noise at the DAC (.noise estimate) | at most 0.25 mV | 0.219 mV | 0.246 mV (ff) | met | core and comparator extracted |
+| Comparator input-referred noise (.noise estimate) | at most 0.2 mV | 0.091 mV | 0.118 mV (ff) | met | comparator extracted |
+| Bias start-up, worst of three starts | at most 2 us | 0.74 us | 0.75 us (ff) | met | core extracted |
+| SNDR, 2048-point tone at 2.49 MHz, model with ss_1v14_m40 parameters | at least 54 dB | | 54.88 dB (ss) | met | model |
+| SNDR on the model (stretch) | at least 56 dB | | 54.88 dB (ss) | missed | model |
+| Model against transistors, eight codes, largest difference | at most 1 LSB | 1 LSB | 1 LSB (every corner) | met | model, and core and comparator extracted |
+| Logic bench around the model, failed checks | 0 | 0 | | met | RTL |
+| Logic bench, conversions compared | at least 100 | 290 | | met | RTL |
+| Reset test in Icarus, outputs unknown after reset | 0 | 0 | | met | RTL |
+| Controller setup slack, worst of slow and fast Liberty, 5% derate | at least 0 ns | 0.913 ns (slow) | | met | routed controller |
+| Controller hold slack, worst of slow and fast Liberty, 5% derate | at least 0 ns | 0.101 ns (fast) | | met | routed controller |
+| Routed controller, DRC violations | 0 | 0 | | met | routed controller |
+| Track switch current in hold, 0.6 V across it (project's own row) | at most 10 nA | 0.064 nA | 1.2 nA (ff) | met | schematic |
+| Bias unit against typical (project's own row) | 0.85 to 1.15 | 1.00 | 1.11 (ss), 0.90 (ff) | met | core extracted |
 
-The supply row counts the channel's transistors. The routed controller's power report (flow bench,
-typical Liberty at 1.2 V and 25 C, 80 MHz clock) adds an estimate of 0.160 mA beside the 0.704 mA of
-the transistors, 0.86 mA together. That is over the 0.8 mA that the specification allows at
-typical, because the transistors leave the controller only 96 uA (note "Controller supply
-current"). The controller's block is 9966 um2 with 166 cells.
+The drawn comparator's own run (`signoff run signoff/comparator.toml`) judges the comparator noise
+row on the extracted comparator alone, with the same figures (0.091, 0.065 and 0.118 mV).
+
+The IP's total supply current at typical is the channel's transistors and the controller together.
+The flow bench simulates the routed controller in Icarus with the kit's cell models under a run of
+100 conversions and reads that simulation's activity into OpenSTA's power report at the typical
+Liberty (1.2 V, 25 C, 80 MHz clock).
+
+| Part | Supply current at typical |
+|---|---|
+| Channel's transistors (conversion bench, core and comparator extracted) | 0.708 mA |
+| Controller (routed netlist, simulated activity) | 0.112 mA |
+| Total, against the specification's 0.8 mA | 0.820 mA |
+
+The total is 20 uA over the 0.8 mA that the specification allows, and it stands on the pending list
+(total_current). Clock gates (the kit's sg13g2_lgcp_1) on every register that loads on few edges, a
+Gray-code cycle counter and a clock tree without balancing buffers brought the controller from
+0.192 to 0.112 mA on simulated activity (note "Controller supply current"). An activity of 0.0625
+assumed on every net, as before, reads 0.160 mA for the ungated controller and misses both the
+counter's real activity and the gates. The controller's block is 10860 um2 with 194 cells.
 
 The drawn core (`signoff run signoff/driver_core.toml`) passes DRC and LVS (80 devices, 10 ports),
 and its phase margin on the extracted netlist with the DAC load is 61.9 degrees at ff_1v26_85, the
@@ -100,16 +118,35 @@ LVS. The core is 23576 um2 (driver_core.area_um2 of that run):
 
 ![driver_core](doc/driver_core_layout.png)
 
-The project's own measurement of two of the kit's rules on the core's GDS (`make rules`) gives
-10.78 um as the largest distance from N+ outside a well to a substrate tie (LU.b, at most 20 um),
-and a worst margin of 0.06 um for the space beside wide metal (0.30 um beside a wide Metal2 line).
+The drawn comparator (`signoff run signoff/comparator.toml`) passes DRC and LVS, and its noise row
+on the extracted cell. Its input pair is common-centroid with dummies, both halves are mirror
+images about one axis with the clock brought down that axis, and the set-reset latch and the
+output buffers stand beside the StrongARM, loading both sides alike (doc/comparator.rst). The
+planted layout fault, the kickback capacitors' via to the clock left out, fails LVS. The
+comparator is 586 um2 (comparator.area_um2 of that run):
+
+![comparator](doc/comparator_layout.png)
+
+`make comparator_records` on the extracted comparator gives a decision time of 1.44, 2.29 and
+1.05 ns at 0.1 LSB of overdrive at tt, ss and ff, a hysteresis under 6 uV, and a turn on the DAC's
+floating top plate of 0.43, -0.73 and 1.76 mV, which the endpoint trim removes (doc/comparator.rst).
+Over 30 mismatch samples at typical (`make mc`) that turn has a sigma of 2.17 mV, the largest
+5.93 mV in sample 27. With the comparator extracted, the channel's largest error after the endpoint
+trim at ff_1v26_85 rose from 1.02 to 2.04 LSB (sign-off runs of d2a68a2 and a268cd9), within the
+3 LSB of that row. The turn that top_step.sp measures there dips by about 0.5 mV at mid-span
+against both ends (the model description, Results), which bows the codes the same way.
+
+The project's own measurement of two of the kit's rules (`make rules`) gives 10.78 um on the core
+and 4.13 um on the comparator as the largest distance from N+ outside a well to a substrate tie
+(LU.b, at most 20 um), and a worst margin for the space beside wide metal of 0.06 um on the core
+(0.30 um beside a wide Metal2 line) and 0.40 um on the comparator (0.90 um on Metal5).
 
 The conversion bench finds the gain code at its corner: 4 at tt_1v20_27, 1 at ss_1v14_m40 and 6 at
-ff_1v26_85. The eight codes at tt_1v20_27 are 1008, 867, 725, 584, 443, 302, 162 and 21 for column
+ff_1v26_85. The eight codes at tt_1v20_27 are 1010, 868, 727, 586, 445, 304, 163 and 23 for column
 levels of 0.155 to 0.445 V in seven equal steps. The planted fault that ties the bias start-up
 device's gate to vss, in the schematic and the layout script together, is caught by the startup
 row. The planted fault that draws the PMOS half of every track switch at a hundredth of its width is
-caught by the SNDR row on the model (28.58 dB), because the model's track path comes from the DAC as
+caught by the SNDR row on the model (28.57 dB), because the model's track path comes from the DAC as
 drawn. The planted controller fault, the trial bit one cycle late, is caught by the logic bench.
 
 The model and its bench are described in doc/model.rst. The model's top-plate step is a parabola in
@@ -117,9 +154,13 @@ the sampled value, taken at three column levels, and the top-plate switch is a q
 size. At the MSB's size the switch's charge bowed the code by about an LSB over the span, which a
 step taken at one level hid from the agreement row and which took the model's SNDR at ss_1v14_m40 to
 53.48 dB once the model carried it (the note "Model offset at the top plate"). With the slow
-corner's parameters, `make linearity` gives DNL within 0.39 LSB and INL within 0.25 LSB over codes 1
-to 1022 with no missing code, and `make spectrum` an SNDR of 54.91 dB over 8192 points (`make
-datasheet` in the same `.ci/run`, with that run's ss_1v14_m40 parameters).
+corner's parameters, `make linearity` gives DNL within 0.29 LSB and INL within 0.31 LSB over codes 1
+to 1022 with no missing code, and `make spectrum` an SNDR of 54.83 dB over 8192 points (`make
+datasheet` in the same `.ci/run`, with that run's ss_1v14_m40 parameters). The model bench prints
+each of the eight code differences and the model's threshold at each level, and the agreement of
+1 LSB at every corner comes from a turn that top_step.sp measures to a third of an LSB, which leaves
+the model's thresholds 0.18 to 0.20 LSB above the transistors' at ss_1v14_m40 (doc/model.rst,
+Agreement with the transistors).
 
 The driver does not yet meet settling over the whole operating range. At 1.14 V and 85 C it misses
 0.29 mV at every process corner (0.502, 0.565 and 0.504 mV at tt, ss and ff), which the row
@@ -134,9 +175,10 @@ are missed at ff_1v26_85 and, for the settling time, at ss_1v14_m40 (doc/driver.
 Every such case is on signoff/pending with its figure, and CI prints the list.
 
 The sign-off run of the channel ends in SIGNOFF OPEN, because its one failing row, settling_1v14_85,
-is on the pending list, and the drawn core's run ends in SIGNOFF PASS. Only a run whose last line is
-SIGNOFF PASS is signed off. The `.ci/run` took 34 minutes on 8 cores, and 45 minutes for the same
-work on a second clean clone, against the 30 that CI aims at (doc/cpu_time.rst).
+is on the pending list, and the runs of the drawn core and the drawn comparator end in SIGNOFF PASS.
+Only a run whose last line is SIGNOFF PASS is signed off. The `.ci/run` of a268cd9 took 80 minutes
+on 8 cores (485 CPU minutes), against the 30 that CI aims at and the 34 to 45 minutes of earlier
+runs (doc/cpu_time.rst).
 
 ## Use
 
