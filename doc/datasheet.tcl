@@ -258,8 +258,8 @@ proc datasheet::read_config {path {root .}} {
     return [dict create specs $all_specs corners $all_corners benches $all_benches cells $all_cells]
 }
 
-# benches whose deck, with the files that it includes from the project, holds a drawn cell
-# each bench that holds a drawn cell, with the drawn cells that it holds
+# each bench whose deck, with the files that it includes from the project, holds a drawn cell,
+# with the drawn cells that it holds
 proc datasheet::drawn_benches {config root} {
     set drawn [lmap cell [dict get $config cells] {
         if {![dict exists $cell layout] || [dict get $cell layout] eq ""} continue
@@ -898,6 +898,23 @@ proc datasheet::figure {png caption} {
     return ".. figure:: [file tail $png]\n\n[string map {\n "\n   "} "   [string trim [paragraph $caption]]"]\n\n"
 }
 
+# one configuration's last sign-off run: its configuration, values, report, the commit it ran on
+# and a name for it that begins with prefix
+proc datasheet::read_run {run_root name prefix} {
+    variable ::datasheet_root
+    set folder [file join $run_root $name]
+    set report_path [file join $folder report.json]
+    set report [read_report $report_path]
+    set started [run_started $report_path $report]
+    lassign [run_commit $datasheet_root $report $started [dict get $report inputs]] commit commit_how
+    set config [read_config signoff/$name.toml $datasheet_root]
+    return [dict create name $name config $config \
+        values [read_values [file join $folder spec values.csv]] \
+        report $report report_path $report_path commit_how $commit_how \
+        run_name "$prefix [day [file mtime $report_path]] at commit $commit" \
+        drawn [drawn_benches $config $datasheet_root]]
+}
+
 proc datasheet::main {arguments} {
     variable ::datasheet_root
     set out [file join $datasheet_root doc]
@@ -922,64 +939,35 @@ proc datasheet::main {arguments} {
     variable work [file join $datasheet_root build datasheet]
     file mkdir $work $out
 
-    # the runs
+    # the runs: the channel's, then each drawn block's own, with the words that name the block in
+    # full and for short
+    set channel [read_run $run_root atisar "sign-off run of"]
+    dict with channel {}
     set channel_run [file join $run_root atisar]
-    set core_run [file join $run_root driver_core]
-    set comparator_run [file join $run_root comparator]
-    set config [read_config signoff/atisar.toml $datasheet_root]
-    set core_config [read_config signoff/driver_core.toml $datasheet_root]
-    set comparator_config [read_config signoff/comparator.toml $datasheet_root]
+    set blocks {}
+    foreach {cell words short} {driver_core "driver core" core comparator comparator comparator} {
+        lappend blocks [dict merge [read_run $run_root $cell "run of the drawn $short on"] \
+            [list words $words short $short]]
+    }
     set corners [lmap corner [dict get $config corners] {dict get $corner name}]
     lassign $corners typical
-    set values [read_values [file join $channel_run spec values.csv]]
-    set core_values [read_values [file join $core_run spec values.csv]]
-    set comparator_values [read_values [file join $comparator_run spec values.csv]]
-    set report_path [file join $channel_run report.json]
-    set report [read_report $report_path]
-    set core_report_path [file join $core_run report.json]
-    set core_report [read_report $core_report_path]
-    set comparator_report_path [file join $comparator_run report.json]
-    set comparator_report [read_report $comparator_report_path]
     set pending [read_pending [file join $datasheet_root signoff pending]]
     set ports [read_ports [file join $datasheet_root README.md]]
 
-    set started [run_started $report_path $report]
-    lassign [run_commit $datasheet_root $report $started [dict get $report inputs]] commit commit_how
-    set run_day [day [file mtime $report_path]]
-    set core_started [run_started $core_report_path $core_report]
-    lassign [run_commit $datasheet_root $core_report $core_started [dict get $core_report inputs]] core_commit core_commit_how
-    set core_day [day [file mtime $core_report_path]]
-    set run_name "sign-off run of $run_day at commit $commit"
-    set core_run_name "run of the drawn core on $core_day at commit $core_commit"
-    set comparator_started [run_started $comparator_report_path $comparator_report]
-    lassign [run_commit $datasheet_root $comparator_report $comparator_started \
-        [dict get $comparator_report inputs]] comparator_commit comparator_commit_how
-    set comparator_day [day [file mtime $comparator_report_path]]
-    set comparator_run_name "run of the drawn comparator on $comparator_day at commit $comparator_commit"
-
     # results
-    foreach {run run_values run_config} [list atisar $values $config driver_core $core_values $core_config \
-            comparator $comparator_values $comparator_config] {
-        set names [lmap spec [dict get $run_config specs] {dict get $spec name}]
-        foreach entry $run_values {
+    set rows {}
+    foreach run [list $channel {*}$blocks] {
+        set run_specs [dict get $run config specs]
+        set names [lmap spec $run_specs {dict get $spec name}]
+        foreach entry [dict get $run values] {
             if {[dict get $entry row] ni $names} {
-                fail "values.csv of $run holds row [dict get $entry row], which its configuration lacks"
+                fail "values.csv of [dict get $run name] holds row [dict get $entry row], which its configuration lacks"
             }
         }
-    }
-    set rows {}
-    set drawn [drawn_benches $config $datasheet_root]
-    set core_drawn [drawn_benches $core_config $datasheet_root]
-    set comparator_drawn [drawn_benches $comparator_config $datasheet_root]
-    foreach spec [dict get $config specs] {
-        lappend rows [result_row $spec $values $corners $report $pending atisar "not measured" $drawn]
-    }
-    foreach spec [dict get $core_config specs] {
-        lappend rows [result_row $spec $core_values $corners $core_report $pending driver_core "not measured" $core_drawn]
-    }
-    foreach spec [dict get $comparator_config specs] {
-        lappend rows [result_row $spec $comparator_values $corners $comparator_report $pending comparator \
-            "not measured" $comparator_drawn]
+        foreach spec $run_specs {
+            lappend rows [result_row $spec [dict get $run values] $corners [dict get $run report] $pending \
+                [dict get $run name] "not measured" [dict get $run drawn]]
+        }
     }
     set model_measured 0
     foreach spec [dict get $config specs] row [lrange $rows 0 [llength [dict get $config specs]]-1] {
@@ -1085,7 +1073,7 @@ proc datasheet::main {arguments} {
     }
 
     # layout pictures
-    foreach cell {driver_core comparator} {
+    foreach cell [lmap block $blocks {dict get $block name}] {
         set layout_png($cell) [file join $datasheet_root doc ${cell}_layout.png]
         if {![file isfile $layout_png($cell)] || [file size $layout_png($cell)] == 0} {
             fail "$layout_png($cell) is missing (make doc/${cell}_layout.png)"
@@ -1182,17 +1170,17 @@ proc datasheet::main {arguments} {
         [list "Total, against the specification's 0.8 mA" "[number $total_ma] mA"]] "70 30"]
 
     append doc [heading Results]
-    set commits [lsort -unique [list $commit_how $core_commit_how $comparator_commit_how]]
+    set commits [lsort -unique [lmap run [list $channel {*}$blocks] {dict get $run commit_how}]]
     if {[llength $commits] == 1} {
         set commit_words "For each run, the commit is $commit_how."
     } else {
-        set commit_words "The sign-off run's commit is $commit_how, the drawn core's run's $core_commit_how and\
-            the drawn comparator's run's $comparator_commit_how."
+        set commit_words "The sign-off run's commit is $commit_how, [join [lmap block $blocks {
+            string cat "the drawn [dict get $block short]'s run's " [dict get $block commit_how]}] { and }]."
     }
     append doc [paragraph "The table gives every row of the specification from the $run_name, the\
-        $core_run_name and the $comparator_run_name. $commit_words The From column names the netlist of\
-        each figure. The channel's benches simulate the extracted driver core and comparator with the DAC\
-        and switches on the schematic, the bias and start-up benches the extracted core alone, the\
+        [join [lmap block $blocks {dict get $block run_name}] { and the }]. $commit_words The From column\
+        names the netlist of each figure. The channel's benches simulate the extracted driver core and\
+        comparator with the DAC and switches on the schematic, the bias and start-up benches the extracted core alone, the\
         comparator bench the extracted comparator alone, and the track-switch and hold-leak benches the\
         schematic alone. The drawn core's row is simulated on its extraction with the DAC load on the\
         schematic, and the drawn comparator's on its extraction alone. Rows of the model, the RTL and the\
@@ -1209,7 +1197,7 @@ proc datasheet::main {arguments} {
     }
     append doc [list_table $table "26 10 9 9 9 12 17 8"]
     set notes {}
-    foreach spec [concat [dict get $config specs] [dict get $core_config specs] [dict get $comparator_config specs]] {
+    foreach spec [concat {*}[lmap run [list $channel {*}$blocks] {dict get $run config specs}]] {
         if {[dict exists $spec reason]} {
             lappend notes "- ``[dict get $spec name]`` is judged at [join [dict get $spec corners] {, }] only:\
                 [dict get $spec reason]."
@@ -1240,9 +1228,12 @@ proc datasheet::main {arguments} {
     append doc [heading "Drawn blocks"]
     append doc [paragraph "The driver core and the comparator are drawn in Magic, each from its own script under\
         layout/, and each has its own sign-off configuration. Their areas and checks:"]
-    foreach {cell words drawn_report drawn_report_path drawn_run_name} [list \
-            driver_core "driver core" $core_report $core_report_path $core_run_name \
-            comparator comparator $comparator_report $comparator_report_path $comparator_run_name] {
+    foreach block $blocks {
+        set cell [dict get $block name]
+        set words [dict get $block words]
+        set drawn_report [dict get $block report]
+        set drawn_report_path [dict get $block report_path]
+        set drawn_run_name [dict get $block run_name]
         set drawn_rows {{Item Result}}
         lappend drawn_rows [list Area "[format %.0f [dict get $drawn_report figures $cell.area_um2]] um2"]
         foreach check {drc lvs pex} {
