@@ -5,7 +5,7 @@ LEAVES := bias ota tgate dac_switch comparator
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 BENCHES := ron hold_leak openloop stability noise startup bias comparator settling conversion
 
-.PHONY: all netlists cosim typ corners mc test layout rules drc lvs pex crossings loop_table comparator_records model sndr linearity spectrum logic flow datasheet clean
+.PHONY: all netlists cosim typ corners mc test layout rules drc lvs pex crossings loop_table comparator_records comparator_crossings model sndr linearity spectrum logic flow datasheet clean
 
 all: netlists spice/cdac.spice cosim build/driver_core.spice layout build/merged/driver_core.spice \
 	build/merged/comparator.spice
@@ -58,6 +58,12 @@ JOBS ?= 3
 crossings: all
 	tclsh benches/crossings.tcl --jobs $(JOBS) doc/crossings.rst \
 		$(foreach bench,$(SHORT_BENCHES),$(foreach corner,$(PROCESS_CORNERS),$(RANGE_POINTS:%=$(bench):$(corner):%)))
+
+# the extracted comparator's noise and plate offset at every crossing of the ranges
+CROSSING_FIGURES := t_int_ns,decision_ns,drain_ff,pair_noise_mv,reset_noise_mv,noise_mv,offset_mv
+comparator_crossings: all
+	tclsh benches/crossings.tcl --jobs $(JOBS) --figures $(CROSSING_FIGURES) doc/comparator_crossings.rst \
+		$(foreach corner,$(PROCESS_CORNERS),$(foreach point,$(RANGE_POINTS),comparator:$(corner):$(point) offset:$(corner):$(point)))
 
 loop_table: all
 	tclsh benches/crossings.tcl --schematic doc/loop_table.rst \

@@ -175,6 +175,18 @@ turn that top_step.sp measures there dips by about 0.5 mV at mid-span against bo
 peak kick returns to within a few microvolts once the comparator resets, so a decision leaves the
 next one almost undisturbed.
 
+Operating range
+---------------
+
+``make comparator_crossings`` runs bench comparator and bench offset on the extracted comparator
+at every crossing of 1.14 and 1.26 V with -40 and 85 C, for tt, ss and ff with their passives and
+for fast MOS with wcs passives and slow MOS with bcs passives, and writes
+doc/comparator_crossings.rst. In its run on the tree of commit 0ffb275 the noise estimate stays
+between 0.065 mV (ss, 1.14 V, -40 C) and 0.118 mV (ff, 1.26 V, 85 C) against the specification's
+0.2 mV, the decision time in the bench between 0.94 and 2.04 ns, and the turn on the floating
+plate between -1.11 mV (ss, 1.26 V, -40 C) and 2.03 mV (ff, 1.14 V, 85 C). Noise rises with
+temperature, and the plate turn with temperature and with lower supply.
+
 Mismatch
 --------
 

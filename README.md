@@ -130,6 +130,8 @@ comparator is 586 um2 (comparator.area_um2 of that run):
 `make comparator_records` on the extracted comparator gives a decision time of 1.44, 2.29 and
 1.05 ns at 0.1 LSB of overdrive at tt, ss and ff, a hysteresis under 6 uV, and a turn on the DAC's
 floating top plate of 0.43, -0.73 and 1.76 mV, which the endpoint trim removes (doc/comparator.rst).
+At every crossing of supply, temperature and process (`make comparator_crossings` on the tree of
+0ffb275, extracted comparator) its noise estimate stays between 0.065 and 0.118 mV against 0.2 mV.
 Over 30 mismatch samples at typical (`make mc`) that turn has a sigma of 2.17 mV, the largest
 5.93 mV in sample 27. With the comparator extracted, the channel's largest error after the endpoint
 trim at ff_1v26_85 rose from 1.02 to 2.04 LSB (sign-off runs of d2a68a2 and a268cd9), within the
@@ -193,7 +195,9 @@ make test    # the project's tests, closing with a line 'N passed, N failed'
 open-loop and settling benches and the comparator's offset on a floating plate over 30 fixed-seed
 mismatch samples, and prints the comparator's worst sample. `make comparator_records` measures the
 extracted comparator's turn, hysteresis, decision time at 1 and 0.1 LSB of overdrive and kick on the
-top plate at the three corners, and writes doc/comparator_records.rst. `make layout` draws the driver core
+top plate at the three corners, and writes doc/comparator_records.rst, and `make
+comparator_crossings` runs the comparator's noise and offset benches on its extraction at every
+crossing of the ranges and writes doc/comparator_crossings.rst. `make layout` draws the driver core
 and the comparator with Magic from layout/driver_core.tcl and layout/comparator.tcl, `make drc lvs
 pex` run the sign-off's checks on both (signoff/driver_core.toml and signoff/comparator.toml), and
 `make rules` runs the project's own measurement of two of the kit's rules (LU.b and the space beside
