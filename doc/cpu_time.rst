@@ -63,8 +63,23 @@ top_step.sp runs 21 to 25 minutes, about twice the times above, with the same nu
 points (30913 in the conversion at tt_1v20_27). The conversion at tt_1v20_27, run by ``signoff sim`` on that tree
 side by side with the same deck on the controller's RTL of the commit before the clock gates, took
 19.7 and 20.0 minutes with the same codes, so the gates do not slow it. The same deck with the
-comparator extracted took 15.0 minutes earlier that day, beside other work. The machine's speed moves by that much between runs, and no run
-here separates the comparator's extraction from it.
+comparator extracted took 15.0 minutes earlier that day, beside other work.
+
+On 2026-12-26 three runs of the conversion deck at tt_1v20_27 by ``signoff sim`` went side by side
+with at most four other single-thread runs on the 8 cores. With the comparator extracted (commit
+338ddf3) the run took 19.4 minutes, with the same tree and the comparator on its schematic 19.1
+minutes, with the same codes, so the comparator's extraction costs no measurable time. The deck of
+commit 558bcbc, which differs from that of d2a68a2 only in the top-plate switch's size, took 21.0
+minutes (32619 time points). The model bench's copy of the d2a68a2 deck took 15.7 to 16.2 minutes in
+that commit's sign-off run beside about fifteen other runs. The machine therefore ran the same work
+at well under two thirds of its earlier speed. The runs of d2a68a2 and a268cd9 did nearly the same
+work (the later one added the comparator's own sign-off and the flow bench's simulation of the
+routed netlist, about six minutes of one core), so most of the rise from 213 to 485 CPU minutes
+comes from the machine.
+
+``rusage all`` on the settling deck at tt_1v20_27 (3324 equations, 12089 time points, 26946
+iterations) gave 229 s in all, 164 s of it loading the devices' matrix entries and 41 s factoring,
+so the kit's PSP transistor models, not the matrix, set the time of a channel deck.
 
 Attempts to shorten the runs
 ----------------------------
@@ -100,3 +115,15 @@ but the last moved a figure or took longer, so only the last was taken.
    * - top_step.sp beside the other block decks of the model bench
      - block decks from 6.3 to 4.5 min at ff_1v26_85 (top_step.sp alone)
      - none. The channel's conversion (7.3 min there) still sets the bench's length
+   * - KLU in place of ngspice's own sparse solver (``klu`` in the options), 2026-12-26
+     - settling deck at tt_1v20_27 by hand from 250 to 230 s of CPU. The conversion deck at
+       tt_1v20_27 by ``signoff sim`` was still running after 27 minutes beside the same deck
+       without it, which took 18.8 minutes, and was stopped
+     - settling error at 50 ns 0.07029 to 0.07026 mV. Not taken, because the conversion is slower
+   * - top_step.sp with its largest step raised from 0.05 to 0.1, 0.2 and 0.5 ns, 2026-12-26, each
+       run by hand on the deck that the sign-off run of 84663ea wrote
+     - at the low level at tt_1v20_27 from 11.5 to 9.1, 7.8 and 8.4 min
+     - at that level the turns moved by at most 0.5, 2.3 and 7.9 uV. With 0.2 ns, at ff_1v26_85 one
+       decision of the middle level flipped, which moved that conversion's turn by an LSB (5.461 to
+       4.877 mV) and the level's mean by a third of one, and the turns of the other two levels moved
+       by up to 19 uV. Not taken

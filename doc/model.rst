@@ -161,6 +161,16 @@ long again for the three top_step.sp runs, which already take as long as the cha
 in the sign-off run. That change is not made yet, so the row's limit of 1 LSB is met without
 margin at all three corners.
 
+Two shorter ways were read off the top_step.txt tables of the sign-off run of 84663ea with the
+project's own procedures, and neither serves. Pooling the last decisions of all three levels on
+the top plate's own voltage, 0.3 ns before each strobe, does not find one comparator threshold.
+At tt_1v20_27 the decisions bracket it at 3.23 to 3.41 mV at the high level, 2.65 to 2.84 mV at
+the middle and 2.92 to 3.11 mV at the low one, so the plate's voltage at that instant carries a
+part that follows the pattern. And the bracket of one conversion can move by a whole LSB on the
+simulator's own error: with a largest time step of 0.2 ns in place of 0.05 ns, one decision of the
+middle level at ff_1v26_85 flipped, which moved that level's mean turn by a third of an LSB (the
+time-step attempt in the simulation time description).
+
 ``make model CORNER=...`` runs the bench at one corner and ``make sndr`` at ss_1v14_m40, where the
 specification takes the SNDR row.
 
