@@ -65,8 +65,9 @@ side by side with the same deck on the controller's RTL of the commit before the
 19.7 and 20.0 minutes with the same codes, so the gates do not slow it. The same deck with the
 comparator extracted took 15.0 minutes earlier that day, beside other work.
 
-On 2026-12-26 three runs of the conversion deck at tt_1v20_27 by ``signoff sim`` went side by side
-with at most four other single-thread runs on the 8 cores. With the comparator extracted (commit
+On 2026-12-26 three runs of the conversion deck at tt_1v20_27 by ``signoff sim`` overlapped, with
+one to four other single-thread runs beside each on the 8 cores for most of their time and about ten
+for two minutes. With the comparator extracted (commit
 338ddf3) the run took 19.4 minutes, with the same tree and the comparator on its schematic 19.1
 minutes, with the same codes, so the comparator's extraction costs no measurable time. The deck of
 commit 558bcbc, which differs from that of d2a68a2 only in the top-plate switch's size, took 21.0
