@@ -1,7 +1,6 @@
 whole channel converting eight column levels with the controller in the loop, at its own gain code
 
-* The gain code is found first, from operating points at the first and last column levels for each of
-* the eight codes: the largest gain not above 2.0 keeps the span inside the DAC's 0.3 to 0.9 V.
+* The gain code is found first by the trim search that every driver bench runs.
 * One dummy conversion follows, then one at each level. The column moves in the middle of the
 * conversion before its own, so the driver has the rest of that conversion and the track window.
 
@@ -26,8 +25,6 @@ vcolumn column 0 pwl(0 {level_first} 325n {level_first}
 + 1325.1n {level_first + 6 * level_step} 1525n {level_first + 6 * level_step}
 + 1525.1n {level_last})
 rcolumn column col 2k
-.csparam level_first={level_first}
-.csparam level_last={level_last}
 
 * gain code, set by the search
 vgain2 gain2 0 {vdd}
@@ -57,72 +54,8 @@ set wr_singlescale
 set wr_vecnames
 
 * gain search
-let supply = @vdd[dc]
-let gains = vector(8)
-let outputs = vector(2)
-let bit2 = 0
-let bit1 = 0
-let bit0 = 0
-let line2 = 0
-let line1 = 0
-let line0 = 0
-let code = 0
-while code lt 8
-  let bit2 = floor(code / 4)
-  let bit1 = floor(code / 2) - 2 * bit2
-  let bit0 = code - 2 * floor(code / 2)
-  let line2 = supply * bit2
-  let line1 = supply * bit1
-  let line0 = supply * bit0
-  alter vgain2 dc = line2
-  alter vgain1 dc = line1
-  alter vgain0 dc = line0
-  alter vcolumn dc = level_first
-  op
-  let outputs[0] = v(xchannel.out)
-  alter vcolumn dc = level_last
-  op
-  let outputs[1] = v(xchannel.out)
-  let gains[code] = (outputs[0] - outputs[1]) / (level_last - level_first)
-  let code = code + 1
-end
-echo gains by code: $&gains
-
-* largest gain not above 2.0, or the lowest gain if every code is above
-let gain_code = 0
-let found = 0
-let code = 0
-while code lt 8
-  if gains[code] le 2.0
-    if found eq 0
-      let gain_code = code
-      let found = 1
-    end
-    if gains[code] gt gains[gain_code]
-      let gain_code = code
-    end
-  else
-    if found eq 0
-      if gains[code] lt gains[gain_code]
-        let gain_code = code
-      end
-    end
-  end
-  let code = code + 1
-end
-let trim_gain = gains[gain_code]
-echo "gain_code = $&gain_code"
-echo "trim_gain = $&trim_gain"
-
-let bit2 = floor(gain_code / 4)
-let bit1 = floor(gain_code / 2) - 2 * bit2
-let bit0 = gain_code - 2 * floor(gain_code / 2)
-let line2 = supply * bit2
-let line1 = supply * bit1
-let line0 = supply * bit0
-alter vgain2 dc = line2
-alter vgain1 dc = line1
-alter vgain0 dc = line0
+set gain_probe = xchannel.out
+.include $ROOT/benches/gain_search.spice
 alter vcolumn dc = level_first
 
 save v(valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd)

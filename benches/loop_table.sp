@@ -11,10 +11,12 @@ quantities of the compensation rule at one corner, schematic only
 vdd vdd 0 {vdd}
 
 .include $ROOT/benches/references.spice
+.include $ROOT/benches/conversion_levels.spice
 
 vcolumn column 0 0.3
 rcolumn column col 2k
 
+* gain code, set by the search
 vgain2 gain2 0 {vdd}
 vgain1 gain1 0 0
 vgain0 gain0 0 0
@@ -44,6 +46,11 @@ xcc cc_top 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 .nodeset v(pbias)=0.69 v(xdriver.xbias.nbias)=0.37
 
 .control
+* gain search
+set gain_probe = out
+.include $ROOT/benches/gain_search.spice
+alter vcolumn dc = 0.3
+
 * vectors made before the first analysis live in the constants plot and outlive both analyses
 let gm1_ms = 0
 let gm6_ms = 0

@@ -11,11 +11,13 @@ noise of the driver and its resistors on the DAC in track, a .noise estimate
 vdd vdd 0 {vdd}
 
 .include $ROOT/benches/references.spice
+.include $ROOT/benches/conversion_levels.spice
 
 * column through its 2 kOhm
 vcolumn column 0 dc 0.3 ac 1
 rcolumn column col 2k
 
+* gain code, set by the search
 vgain2 gain2 0 {vdd}
 vgain1 gain1 0 0
 vgain0 gain0 0 0
@@ -30,6 +32,10 @@ xchannel vdd 0 col vr4 vcm vrefp vrefn gain2 gain1 gain0 track sample clkc
 + msb 0 0 0 0 0 0 0 0 0 comp channel
 
 .control
+* gain search
+set gain_probe = xchannel.out
+.include $ROOT/benches/gain_search.spice
+alter vcolumn dc = 0.3
 op
 let out_v = v(xchannel.out)
 echo "out_v = $&out_v"

@@ -10,11 +10,13 @@ open-loop gain of the driver in its channel load, output at 0.3, 0.6 and 0.9 V
 vdd vdd 0 {vdd}
 
 .include $ROOT/benches/references.spice
+.include $ROOT/benches/conversion_levels.spice
 
-* column through its 2 kOhm, 0.3 V gives 0.6 V at the output with code 4
+* column through its 2 kOhm, 0.3 V gives about 0.6 V at the output
 vcolumn column 0 dc 0.3 ac 1
 rcolumn column col 2k
 
+* gain code, set by the search
 vgain2 gain2 0 {vdd}
 vgain1 gain1 0 0
 vgain0 gain0 0 0
@@ -29,6 +31,10 @@ xdac vdd 0 out vrefp vrefn vcm top track sample msb 0 0 0 0 0 0 0 0 0 cdac
 cwire_out out 0 20f
 
 .control
+* gain search
+set gain_probe = out
+.include $ROOT/benches/gain_search.spice
+
 let gains = vector(3)
 let columns = vector(3)
 let columns[0] = 0.3

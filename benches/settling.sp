@@ -11,12 +11,13 @@ settling of the DAC side after a full-scale step at the track edge
 vdd vdd 0 {vdd}
 
 .include $ROOT/benches/references.spice
+.include $ROOT/benches/conversion_levels.spice
 
 * column through its 2 kOhm
 vcolumn column 0 pwl(0 0.15 350n 0.15 350.1n 0.45 800n 0.45 800.1n 0.15)
 rcolumn column col 2k
 
-* nominal gain code 4
+* gain code, set by the search
 vgain2 gain2 0 {vdd}
 vgain1 gain1 0 0
 vgain0 gain0 0 0
@@ -36,6 +37,10 @@ xchannel vdd 0 col vr4 vcm vrefp vrefn gain2 gain1 gain0 track sample clkc
 .control
 set wr_singlescale
 set wr_vecnames
+* gain search
+set gain_probe = xchannel.out
+.include $ROOT/benches/gain_search.spice
+
 save v(track) v(sample) v(xchannel.top) v(xchannel.xdac.bot0) v(xchannel.xdac.bot1) v(xchannel.xdac.bot2)
 + v(xchannel.xdac.bot3) v(xchannel.xdac.bot4) v(xchannel.xdac.bot5) v(xchannel.xdac.bot6)
 + v(xchannel.xdac.bot7) v(xchannel.xdac.bot8) v(xchannel.xdac.bot9)

@@ -11,11 +11,13 @@ loop gain of the driver at gain -2 with the DAC load, track and hold
 vdd vdd 0 {vdd}
 
 .include $ROOT/benches/references.spice
+.include $ROOT/benches/conversion_levels.spice
 
-* column, 0.3 V gives 0.6 V at the output
+* column, 0.3 V gives about 0.6 V at the output
 vcolumn column 0 0.3
 rcolumn column col 2k
 
+* gain code, set by the search
 vgain2 gain2 0 {vdd}
 vgain1 gain1 0 0
 vgain0 gain0 0 0
@@ -41,6 +43,10 @@ cwire_top top 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
+* gain search
+set gain_probe = out
+.include $ROOT/benches/gain_search.spice
+
 let margins = vector(4)
 let crossings = vector(4)
 let levels = vector(4)

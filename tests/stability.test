@@ -11,6 +11,10 @@ proc known_loop {gm0 gm_slope} {
     set bench [read $handle]
     close $handle
     set control [string range $bench [string first "\n.control" $bench] end]
+    # the known loop has no gain trim to search
+    if {![regsub {\* gain search\n[^\n]*\n[^\n]*gain_search\.spice\n} $control "" control]} {
+        error "stability.sp no longer runs the gain search where the test expects it"
+    }
     regsub {\.param gm0=\S+ gm_slope=\S+} $circuit ".param gm0=$gm0 gm_slope=$gm_slope" circuit
     # the deck writes its loop-gain table where it runs, so it runs in a folder of its own
     set work [file join $::here .. build tests stability]
