@@ -46,7 +46,9 @@ set devices {
     ota.M14   nmos   1.8   2     1   {replica_mid vnc vss vss}
     ota.M6    nmos   27    0.5   6   {out out1 vss vss}
     ota.M16   pmos   64    25    4   {vdd pbias_filtered vdd vdd}
-    ota.R1    rppd   1     2     1   {pbias_filtered source_gate}
+    ota.M17   nmos   40    10    4   {vss vnc vss vss}
+    ota.M18   pmos   16    9     4   {vdd vpc vdd vdd}
+    ota.R1    rppd   5     2     1   {pbias_filtered source_gate}
     ota.C1    cmim   45    45    1   {source_gate vdd}
     ota.R2    rppd   1     3.5   1   {out1 rz_cc}
     ota.C2    cmim   36.5  36.5  1   {rz_cc out}
@@ -118,10 +120,10 @@ set rows {
         {xinv0.p xbuf0.p xinv1.p xbuf1.p xinv2.p xbuf2.p
          bias.M5 bias.M1 bias.M2 bias.MP1 bias.MO ota.M12 ota.M15 ota.M16 ota.M16}
     biasn    nmos  vss   {}
-        {bias.M8 bias.M9 bias.M9 bias.M8 bias.MY bias.MY
+        {bias.M8 bias.M9 bias.M9 bias.M8 bias.MY bias.MY ota.M17 ota.M17
          bias.RC bias.RC bias.RC bias.RC bias.RC ota.R4 ota.R4 ota.R4 ota.R4 ota.R1}
     tail     pmos  vdd   {}
-        {ota.M7 ota.M5 ota.M7}
+        {ota.M7 ota.M5 ota.M7 ota.M18}
     output   pmos  vdd   {}
         {ota.M7 ota.M5 ota.M7}
 }

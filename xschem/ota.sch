@@ -49,9 +49,9 @@ T {M3 and M4 just above Vdsat} -770 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 120 0 0 {name=M6 l=0.5u w=27u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {narrow enough that Vgs6 holds} 1310 106 0 0 0.15 0.15 {}
 T {out1 above the NMOS stack at 85 C} 1310 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 680 -580 3 0 {name=R1 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {0.6 kOhm: M7's gate returns to the} 580 -674 0 0 0.15 0.15 {}
-T {stiff filtered line within a few ns} 580 -660 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 680 -580 3 0 {name=R1 w=5e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {0.12 kOhm: the output's kick through} 580 -674 0 0 0.15 0.15 {}
+T {M7's Cgd drops little across it} 580 -660 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 860 -670 2 0 {name=C1 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 T {3 pF to vdd: the output's kick} 970 -684 0 0 0.15 0.15 {}
 T {through M7's Cgd divides against it} 970 -670 0 0 0.15 0.15 {}
@@ -166,3 +166,17 @@ N -1740 -580 -1620 -580 {lab=vdd}
 N -1740 -550 -1740 -530 {lab=vdd}
 N -1740 -530 -1620 -530 {lab=vdd}
 N -1620 -530 -1620 -760 {lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1140 -300 0 0 {name=M17 l=10u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MOS capacitor, about 4 pF: holds vnc} -1110 -354 0 0 0.15 0.15 {}
+T {against the kick of the mirror's sources} -1110 -340 0 0 0.15 0.15 {}
+C {lab_pin.sym} -1160 -300 0 0 {name=l24 lab=vnc}
+C {lab_pin.sym} -1120 -330 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} -1120 -270 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} -1120 -300 0 1 {name=l27 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1560 -300 0 0 {name=M18 l=9u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MOS capacitor, about 1.8 pF: holds vpc} -1530 -354 0 0 0.15 0.15 {}
+T {against the pair's kick and filters R3} -1530 -340 0 0 0.15 0.15 {}
+C {lab_pin.sym} -1580 -300 0 0 {name=l28 lab=vpc}
+C {lab_pin.sym} -1540 -330 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} -1540 -270 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} -1540 -300 0 1 {name=l31 lab=vdd}
