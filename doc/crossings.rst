@@ -2,7 +2,7 @@ Crossings
 =========
 
 Written by benches/crossings.tcl from ``signoff sim benches/crossings.toml`` runs on the
-extracted driver core, with the DAC, switches and comparator on the schematic.
+extracted driver core and comparator, with the DAC and switches on the schematic.
 A case is named by its process, supply and temperature, with the passives of its process corner
 unless named (ff_wcs is fast MOS with wcs resistors and capacitors). A blank cell is a figure
 that the run did not print, and a run that printed none is listed as a failure.
@@ -14,89 +14,131 @@ Bench settling
    :header-rows: 1
 
    * - Case
+     - gain_code
+     - trim_gain
      - error_50ns_mv
      - error_40ns_mv
      - settle_ns
    * - tt_1v14_85
-     - 0.4547
-     - 0.364
-     - 53.19
+     - 3
+     - 1.956
+     - 0.1312
+     - 0.5707
+     - 41.05
    * - tt_1v26_85
-     - 0.4274
-     - 0.3142
-     - 52.19
+     - 3
+     - 1.956
+     - 0.134
+     - 0.1074
+     - 39.29
    * - tt_1v14_m40
-     - 0.04525
-     - 0.08364
-     - 33.13
+     - 4
+     - 1.9895
+     - 0.02193
+     - 0.04842
+     - 32.26
    * - tt_1v26_m40
-     - 0.04635
-     - 0.07711
-     - 32.19
+     - 4
+     - 1.9895
+     - 0.01817
+     - 0.03482
+     - 30.92
    * - ss_1v14_85
-     - 0.5816
-     - 2.518
-     - 55.75
+     - 1
+     - 1.9748
+     - 0.226
+     - 1.464
+     - 48.59
    * - ss_1v26_85
-     - 0.4265
-     - 1.742
-     - 53.39
+     - 1
+     - 1.9748
+     - 0.1577
+     - 0.9597
+     - 46.38
    * - ss_1v14_m40
-     - 0.1927
-     - 0.9102
-     - 46.91
+     - 1
+     - 1.955
+     - 0.05765
+     - 0.5478
+     - 42.79
    * - ss_1v26_m40
-     - 0.1458
-     - 0.5348
-     - 43.89
+     - 1
+     - 1.9549
+     - 0.04025
+     - 0.2633
+     - 39.56
    * - ff_1v14_85
-     - 0.3747
-     - 4.629
-     - 50.41
+     - 6
+     - 1.9683
+     - 0.2246
+     - 2.509
+     - 49.56
    * - ff_1v26_85
-     - 0.06609
-     - 4.843
-     - 48.91
+     - 6
+     - 1.9684
+     - 0.0233
+     - 2.951
+     - 48.12
    * - ff_1v14_m40
-     - 0.02761
-     - 0.05381
-     - 33.09
+     - 6
+     - 1.9583
+     - 0.01745
+     - 0.01557
+     - 26.53
    * - ff_1v26_m40
-     - 0.02748
-     - 0.0503
-     - 32.62
+     - 6
+     - 1.9584
+     - 0.01918
+     - 0.01751
+     - 30.75
    * - ff_wcs_1v14_85
-     - 2.741
-     - 18.04
-     - 71.61
+     - 1
+     - 1.975
+     - 1.018
+     - 10.54
+     - 53.05
    * - ff_wcs_1v26_85
-     - 1.428
-     - 16.82
-     - 70.39
+     - 1
+     - 1.9751
+     - 0.5172
+     - 9.439
+     - 50.99
    * - ff_wcs_1v14_m40
-     - 0.1293
-     - 0.8393
-     - 45.23
+     - 1
+     - 1.9552
+     - 0.04365
+     - 0.3733
+     - 41.17
    * - ff_wcs_1v26_m40
-     - 0.1031
-     - 0.7165
-     - 43.92
+     - 1
+     - 1.9553
+     - 0.03728
+     - 0.2814
+     - 39.86
    * - ss_bcs_1v14_85
-     - 0.158
-     - 0.6488
-     - 43.86
+     - 6
+     - 1.967
+     - 0.1115
+     - 0.2869
+     - 35.34
    * - ss_bcs_1v26_85
-     - 0.1627
-     - 0.5791
-     - 42.78
+     - 6
+     - 1.9669
+     - 0.1196
+     - 0.3588
+     - 41.25
    * - ss_bcs_1v14_m40
-     - 0.1219
-     - 0.1366
-     - 27.61
+     - 6
+     - 1.9578
+     - 0.0593
+     - 0.03257
+     - 31.3
    * - ss_bcs_1v26_m40
-     - 0.138
-     - 0.1532
-     - 26.2
+     - 6
+     - 1.9577
+     - 0.08003
+     - 0.06142
+     - 27.71
 
 Bench stability
 ---------------
@@ -105,6 +147,8 @@ Bench stability
    :header-rows: 1
 
    * - Case
+     - gain_code
+     - trim_gain
      - phase_margin_deg
      - phase_margin_hold_deg
      - pm_out_0v3_deg
@@ -116,225 +160,265 @@ Bench stability
      - crossover_mhz
      - crossover_hold_mhz
    * - tt_1v14_85
-     - 70.41
-     - 81.302
-     - 73.659
-     - 71.404
-     - 70.41
-     - 0.30088
-     - 0.60153
-     - 0.90223
-     - 23.974
-     - 24.741
+     - 3
+     - 1.956
+     - 71.005
+     - 81.884
+     - 74.102
+     - 71.978
+     - 71.005
+     - 0.30329
+     - 0.59666
+     - 0.89008
+     - 24.36
+     - 25.296
    * - tt_1v26_85
-     - 69.553
-     - 81.113
-     - 73.365
-     - 71.037
-     - 69.553
-     - 0.3009
-     - 0.60154
-     - 0.90226
-     - 24.401
-     - 25.176
+     - 3
+     - 1.956
+     - 70.09
+     - 81.71
+     - 73.769
+     - 71.572
+     - 70.09
+     - 0.30331
+     - 0.59667
+     - 0.89011
+     - 24.828
+     - 25.741
    * - tt_1v14_m40
-     - 78.303
-     - 89.085
-     - 80.868
-     - 79.328
-     - 78.303
+     - 4
+     - 1.9895
+     - 79.228
+     - 89.725
+     - 81.645
+     - 80.196
+     - 79.228
      - 0.30125
      - 0.59967
      - 0.8981
-     - 36.36
-     - 37.59
+     - 36.259
+     - 37.914
    * - tt_1v26_m40
-     - 77.709
-     - 88.633
-     - 80.242
-     - 78.591
-     - 77.709
+     - 4
+     - 1.9895
+     - 78.403
+     - 89.265
+     - 80.833
+     - 79.236
+     - 78.403
      - 0.30126
      - 0.59968
      - 0.89812
-     - 37.065
-     - 38.225
+     - 37.127
+     - 38.558
    * - ss_1v14_85
-     - 77.203
-     - 87.109
-     - 79.834
-     - 78.01
-     - 77.203
-     - 0.29499
-     - 0.61394
-     - 0.93297
-     - 21.221
-     - 21.853
+     - 1
+     - 1.9748
+     - 76.993
+     - 87.179
+     - 79.634
+     - 77.977
+     - 76.993
+     - 0.30251
+     - 0.5987
+     - 0.89496
+     - 22.111
+     - 23.027
    * - ss_1v26_85
-     - 76.223
-     - 86.745
-     - 79.373
-     - 77.431
-     - 76.223
-     - 0.29504
-     - 0.61398
-     - 0.93303
-     - 21.559
-     - 22.175
+     - 1
+     - 1.9748
+     - 76.145
+     - 86.87
+     - 79.103
+     - 77.325
+     - 76.145
+     - 0.30256
+     - 0.59873
+     - 0.895
+     - 22.536
+     - 23.37
    * - ss_1v14_m40
-     - 85.352
-     - 95.649
-     - 87.791
-     - 86.799
-     - 85.352
-     - 0.29541
-     - 0.6119
-     - 0.92839
-     - 32.091
-     - 33.368
+     - 1
+     - 1.955
+     - 86.199
+     - 95.833
+     - 88.278
+     - 87.481
+     - 86.199
+     - 0.30311
+     - 0.59635
+     - 0.8896
+     - 33.216
+     - 35.375
    * - ss_1v26_m40
-     - 84.493
-     - 94.863
-     - 86.783
-     - 85.515
-     - 84.493
-     - 0.29545
-     - 0.61193
-     - 0.92843
-     - 32.801
-     - 33.816
+     - 1
+     - 1.9549
+     - 84.635
+     - 95.147
+     - 86.703
+     - 85.557
+     - 84.635
+     - 0.30315
+     - 0.59638
+     - 0.88963
+     - 34.347
+     - 35.886
    * - ff_1v14_85
-     - 62.69
-     - 74.583
-     - 66.577
-     - 63.99
-     - 62.69
-     - 0.30748
-     - 0.58864
-     - 0.86983
-     - 27.047
-     - 28.016
+     - 6
+     - 1.9683
+     - 64.591
+     - 76.031
+     - 68.208
+     - 65.699
+     - 64.591
+     - 0.30283
+     - 0.59806
+     - 0.8933
+     - 26.511
+     - 27.511
    * - ff_1v26_85
-     - 61.737
-     - 74.497
-     - 66.387
-     - 63.751
-     - 61.737
-     - 0.30748
-     - 0.58864
-     - 0.86984
-     - 27.572
-     - 28.562
+     - 6
+     - 1.9684
+     - 63.484
+     - 75.935
+     - 67.993
+     - 65.413
+     - 63.484
+     - 0.30283
+     - 0.59806
+     - 0.89333
+     - 27.042
+     - 28.052
    * - ff_1v14_m40
-     - 70.522
-     - 81.748
-     - 73.185
-     - 71.303
-     - 70.522
-     - 0.30751
-     - 0.58677
-     - 0.86603
-     - 41.24
-     - 42.629
+     - 6
+     - 1.9583
+     - 72.213
+     - 83.169
+     - 74.828
+     - 72.977
+     - 72.213
+     - 0.3027
+     - 0.59645
+     - 0.8902
+     - 40.282
+     - 41.865
    * - ff_1v26_m40
-     - 69.718
-     - 81.541
-     - 72.82
-     - 70.883
-     - 69.718
-     - 0.30751
-     - 0.58677
-     - 0.86605
-     - 42.018
-     - 43.397
+     - 6
+     - 1.9584
+     - 71.466
+     - 82.93
+     - 74.358
+     - 72.429
+     - 71.466
+     - 0.30271
+     - 0.59645
+     - 0.89021
+     - 41.109
+     - 42.614
    * - ff_wcs_1v14_85
-     - 71.907
-     - 83.368
-     - 76.221
-     - 73.6
-     - 71.907
-     - 0.2948
-     - 0.61386
-     - 0.93281
-     - 18.393
-     - 18.917
+     - 1
+     - 1.975
+     - 71.519
+     - 83.462
+     - 75.882
+     - 73.391
+     - 71.519
+     - 0.30234
+     - 0.59862
+     - 0.89483
+     - 19.296
+     - 19.948
    * - ff_wcs_1v26_85
-     - 71.037
-     - 83.307
-     - 76.047
-     - 73.403
-     - 71.037
-     - 0.29479
-     - 0.61385
-     - 0.93286
-     - 18.765
-     - 19.3
+     - 1
+     - 1.9751
+     - 70.772
+     - 83.429
+     - 75.713
+     - 73.2
+     - 70.772
+     - 0.30233
+     - 0.59861
+     - 0.89485
+     - 19.695
+     - 20.351
    * - ff_wcs_1v14_m40
-     - 80.714
-     - 92.033
-     - 84.169
-     - 82.159
-     - 80.714
-     - 0.29504
-     - 0.61159
-     - 0.92812
-     - 29.43
-     - 30.31
+     - 1
+     - 1.9552
+     - 80.776
+     - 92.317
+     - 83.982
+     - 82.046
+     - 80.776
+     - 0.30277
+     - 0.59605
+     - 0.88934
+     - 30.898
+     - 32.118
    * - ff_wcs_1v26_m40
-     - 80.428
-     - 91.828
-     - 83.82
-     - 81.766
-     - 80.428
-     - 0.29505
-     - 0.61159
-     - 0.92814
-     - 29.964
-     - 30.838
+     - 1
+     - 1.9553
+     - 80.267
+     - 92.159
+     - 83.61
+     - 81.629
+     - 80.267
+     - 0.30277
+     - 0.59606
+     - 0.88935
+     - 31.531
+     - 32.683
    * - ss_bcs_1v14_85
-     - 67.774
-     - 77.833
-     - 70.376
-     - 68.353
-     - 67.774
-     - 0.30809
-     - 0.58898
-     - 0.87008
-     - 29.727
-     - 30.762
+     - 6
+     - 1.967
+     - 69.949
+     - 79.243
+     - 72.127
+     - 70.233
+     - 69.949
+     - 0.30347
+     - 0.59841
+     - 0.89356
+     - 28.902
+     - 30.134
    * - ss_bcs_1v26_85
-     - 67.04
-     - 77.712
-     - 70.16
-     - 67.988
-     - 67.04
-     - 0.30819
-     - 0.58906
-     - 0.87015
-     - 30.207
-     - 31.222
+     - 6
+     - 1.9669
+     - 68.845
+     - 79.05
+     - 71.726
+     - 69.634
+     - 68.845
+     - 0.30358
+     - 0.59848
+     - 0.89364
+     - 29.455
+     - 30.59
    * - ss_bcs_1v14_m40
-     - 74.621
-     - 84.389
-     - 76.353
-     - 75.526
-     - 74.621
-     - 0.30802
-     - 0.5872
-     - 0.8664
-     - 42.916
-     - 44.6
+     - 6
+     - 1.9578
+     - 77.116
+     - 85.757
+     - 78.687
+     - 78.016
+     - 77.116
+     - 0.30323
+     - 0.59689
+     - 0.89057
+     - 41.432
+     - 43.797
    * - ss_bcs_1v26_m40
-     - 73.917
-     - 84.025
-     - 75.67
-     - 74.556
-     - 73.917
-     - 0.30809
-     - 0.58725
-     - 0.86645
-     - 44.056
-     - 45.445
+     - 6
+     - 1.9577
+     - 75.501
+     - 85.242
+     - 77.194
+     - 76.11
+     - 75.501
+     - 0.30331
+     - 0.59694
+     - 0.89062
+     - 42.878
+     - 44.622
 
 Bench openloop
 --------------
@@ -343,131 +427,173 @@ Bench openloop
    :header-rows: 1
 
    * - Case
+     - gain_code
+     - trim_gain
      - out_v
      - offset_mv
      - gain_db
      - gain_0v3_db
      - gain_0v9_db
    * - tt_1v14_85
-     - 0.60153
-     - 0.27167
-     - 68.072
-     - 63.923
-     - 66.298
+     - 3
+     - 1.956
+     - 0.59666
+     - 0.27332
+     - 68.011
+     - 63.986
+     - 66.662
    * - tt_1v26_85
-     - 0.60154
-     - 0.27809
-     - 68.026
-     - 63.693
-     - 68.027
+     - 3
+     - 1.956
+     - 0.59667
+     - 0.27979
+     - 67.959
+     - 63.759
+     - 68.055
    * - tt_1v14_m40
+     - 4
+     - 1.9895
      - 0.59967
-     - 0.19645
-     - 73.543
-     - 71.959
-     - 72.058
+     - 0.19649
+     - 73.541
+     - 71.957
+     - 72.056
    * - tt_1v26_m40
+     - 4
+     - 1.9895
      - 0.59968
-     - 0.20162
-     - 73.495
-     - 71.739
-     - 73.226
+     - 0.20169
+     - 73.493
+     - 71.736
+     - 73.223
    * - ss_1v14_85
-     - 0.61394
-     - 0.31177
-     - 67.649
-     - 62.95
-     - 64.376
+     - 1
+     - 1.9748
+     - 0.5987
+     - 0.31711
+     - 67.469
+     - 63.188
+     - 66.224
    * - ss_1v26_85
-     - 0.61398
-     - 0.32334
-     - 67.48
-     - 62.585
-     - 67.598
+     - 1
+     - 1.9748
+     - 0.59873
+     - 0.32881
+     - 67.284
+     - 62.831
+     - 67.717
    * - ss_1v14_m40
-     - 0.6119
-     - 0.23914
-     - 72.953
-     - 71.091
-     - 70.645
+     - 1
+     - 1.955
+     - 0.59635
+     - 0.24216
+     - 72.825
+     - 71.116
+     - 71.582
    * - ss_1v26_m40
-     - 0.61193
-     - 0.24891
-     - 72.733
-     - 70.672
-     - 72.368
+     - 1
+     - 1.9549
+     - 0.59638
+     - 0.25202
+     - 72.586
+     - 70.701
+     - 72.494
    * - ff_1v14_85
-     - 0.58864
-     - 0.32559
-     - 67.255
-     - 63.719
-     - 64.369
+     - 6
+     - 1.9683
+     - 0.59806
+     - 0.32219
+     - 67.357
+     - 63.634
+     - 63.625
    * - ff_1v26_85
-     - 0.58864
-     - 0.3288
-     - 67.302
-     - 63.571
-     - 65.673
+     - 6
+     - 1.9684
+     - 0.59806
+     - 0.32547
+     - 67.415
+     - 63.485
+     - 65.421
    * - ff_1v14_m40
-     - 0.58677
-     - 0.16764
-     - 73.575
-     - 72.181
-     - 72.609
+     - 6
+     - 1.9583
+     - 0.59645
+     - 0.16603
+     - 73.661
+     - 72.185
+     - 72.32
    * - ff_1v26_m40
-     - 0.58677
-     - 0.17118
-     - 73.601
-     - 72.057
-     - 73.435
+     - 6
+     - 1.9584
+     - 0.59645
+     - 0.16961
+     - 73.695
+     - 72.058
+     - 73.403
    * - ff_wcs_1v14_85
-     - 0.61386
-     - 0.28715
-     - 68.353
-     - 66.385
-     - 61.407
+     - 1
+     - 1.975
+     - 0.59862
+     - 0.29178
+     - 68.268
+     - 66.48
+     - 63.296
    * - ff_wcs_1v26_85
-     - 0.61385
-     - 0.28808
-     - 68.522
-     - 66.332
-     - 64.286
+     - 1
+     - 1.9751
+     - 0.59861
+     - 0.29265
+     - 68.42
+     - 66.439
+     - 64.947
    * - ff_wcs_1v14_m40
-     - 0.61159
-     - 0.14014
-     - 74.753
-     - 73.535
-     - 72.628
+     - 1
+     - 1.9552
+     - 0.59605
+     - 0.14259
+     - 74.629
+     - 73.516
+     - 73.294
    * - ff_wcs_1v26_m40
-     - 0.61159
-     - 0.14278
-     - 74.832
-     - 73.446
-     - 74.148
+     - 1
+     - 1.9553
+     - 0.59606
+     - 0.14522
+     - 74.692
+     - 73.429
+     - 74.256
    * - ss_bcs_1v14_85
-     - 0.58898
-     - 0.44285
-     - 64.005
-     - 57.841
-     - 63.969
+     - 6
+     - 1.967
+     - 0.59841
+     - 0.43808
+     - 64.154
+     - 57.629
+     - 63.26
    * - ss_bcs_1v26_85
-     - 0.58906
-     - 0.46791
-     - 63.618
-     - 57.3
-     - 65.014
+     - 6
+     - 1.9669
+     - 0.59848
+     - 0.46304
+     - 63.776
+     - 57.082
+     - 65.026
    * - ss_bcs_1v14_m40
-     - 0.5872
-     - 0.31691
-     - 70.537
-     - 68.463
-     - 69.72
+     - 6
+     - 1.9578
+     - 0.59689
+     - 0.31454
+     - 70.632
+     - 68.435
+     - 69.318
    * - ss_bcs_1v26_m40
-     - 0.58725
-     - 0.33574
-     - 70.08
-     - 67.827
-     - 70.295
+     - 6
+     - 1.9577
+     - 0.59694
+     - 0.33328
+     - 70.185
+     - 67.795
+     - 70.264
 
 Bench noise
 -----------
@@ -476,68 +602,110 @@ Bench noise
    :header-rows: 1
 
    * - Case
+     - gain_code
+     - trim_gain
      - out_v
      - driver_mv
    * - tt_1v14_85
-     - 0.60153
-     - 0.23971
+     - 3
+     - 1.956
+     - 0.59666
+     - 0.23249
    * - tt_1v26_85
-     - 0.60154
-     - 0.23926
+     - 3
+     - 1.956
+     - 0.59667
+     - 0.23312
    * - tt_1v14_m40
+     - 4
+     - 1.9895
      - 0.59967
-     - 0.20538
+     - 0.1942
    * - tt_1v26_m40
+     - 4
+     - 1.9895
      - 0.59968
-     - 0.20696
+     - 0.19975
    * - ss_1v14_85
-     - 0.61394
-     - 0.23241
+     - 1
+     - 1.9748
+     - 0.5987
+     - 0.21852
    * - ss_1v26_85
-     - 0.61398
-     - 0.2324
+     - 1
+     - 1.9748
+     - 0.59873
+     - 0.22113
    * - ss_1v14_m40
-     - 0.6119
-     - 0.19348
+     - 1
+     - 1.955
+     - 0.59635
+     - 0.17039
    * - ss_1v26_m40
-     - 0.61193
-     - 0.2005
+     - 1
+     - 1.9549
+     - 0.59638
+     - 0.18573
    * - ff_1v14_85
-     - 0.58864
-     - 0.24881
+     - 6
+     - 1.9683
+     - 0.59806
+     - 0.24769
    * - ff_1v26_85
-     - 0.58864
-     - 0.24847
+     - 6
+     - 1.9684
+     - 0.59806
+     - 0.24781
    * - ff_1v14_m40
-     - 0.58677
-     - 0.2144
+     - 6
+     - 1.9583
+     - 0.59645
+     - 0.21008
    * - ff_1v26_m40
-     - 0.58677
-     - 0.2147
+     - 6
+     - 1.9584
+     - 0.59645
+     - 0.21219
    * - ff_wcs_1v14_85
-     - 0.61386
-     - 0.22499
+     - 1
+     - 1.975
+     - 0.59862
+     - 0.21799
    * - ff_wcs_1v26_85
-     - 0.61385
-     - 0.22468
+     - 1
+     - 1.9751
+     - 0.59861
+     - 0.21806
    * - ff_wcs_1v14_m40
-     - 0.61159
-     - 0.19563
+     - 1
+     - 1.9552
+     - 0.59605
+     - 0.18627
    * - ff_wcs_1v26_m40
-     - 0.61159
-     - 0.19596
+     - 1
+     - 1.9553
+     - 0.59606
+     - 0.18835
    * - ss_bcs_1v14_85
-     - 0.58898
-     - 0.25568
+     - 6
+     - 1.967
+     - 0.59841
+     - 0.2472
    * - ss_bcs_1v26_85
-     - 0.58906
-     - 0.25573
+     - 6
+     - 1.9669
+     - 0.59848
+     - 0.25014
    * - ss_bcs_1v14_m40
-     - 0.5872
-     - 0.2116
+     - 6
+     - 1.9578
+     - 0.59689
+     - 0.19157
    * - ss_bcs_1v26_m40
-     - 0.58725
-     - 0.21904
+     - 6
+     - 1.9577
+     - 0.59694
+     - 0.2088
 
 Bench bias
 ----------
@@ -651,9 +819,9 @@ Bench ron
      - 27.034
      - 13.495
      - 27.688
-     - 53.935
-     - 80.969
-     - 0.32644
+     - 215.74
+     - 242.78
+     - 0.081612
      - 1.5999e-9
      - 1.1512e-8
      - 1.2895e-9
@@ -676,15 +844,15 @@ Bench ron
      - 388.85
      - 214.61
      - 213.66
-     - 101.88
+     - 27.227
    * - tt_1v26_85
      - 14.227
      - 20.624
      - 13.863
      - 20.723
-     - 41.148
-     - 61.773
-     - 0.41895
+     - 164.59
+     - 185.22
+     - 0.10474
      - 1.5196e-9
      - 1.1459e-8
      - 1.2527e-9
@@ -707,15 +875,15 @@ Bench ron
      - 397.4
      - 210.37
      - 209.6
-     - 99.827
+     - 26.689
    * - tt_1v14_m40
      - 11.644
      - 36.435
      - 12.793
      - 36.727
-     - 72.542
-     - 108.98
-     - 0.0063188
+     - 290.17
+     - 326.6
+     - 0.0015795
      - 1.5388e-9
      - 1.1505e-8
      - 1.2808e-9
@@ -738,15 +906,15 @@ Bench ron
      - 382.85
      - 212.78
      - 211.81
-     - 101.08
+     - 26.995
    * - tt_1v26_m40
      - 9.1608
      - 20.742
      - 13.518
      - 22.155
-     - 41.31
-     - 62.051
-     - 0.010684
+     - 165.24
+     - 185.98
+     - 0.0026708
      - 1.4564e-9
      - 1.1443e-8
      - 1.2395e-9
@@ -769,15 +937,15 @@ Bench ron
      - 394.14
      - 208.53
      - 207.71
-     - 99.01
+     - 26.456
    * - ss_1v14_85
      - 19.622
      - 44.516
      - 16.91
      - 44.592
-     - 88.676
-     - 133.19
-     - 0.29373
+     - 354.7
+     - 399.22
+     - 0.073433
      - 1.7195e-9
      - 1.1588e-8
      - 1.337e-9
@@ -800,15 +968,15 @@ Bench ron
      - 370.12
      - 217.08
      - 216.06
-     - 102.88
+     - 27.547
    * - ss_1v26_85
      - 15.587
      - 29.599
      - 17.688
      - 29.815
-     - 58.98
-     - 88.579
-     - 0.3718
+     - 235.92
+     - 265.52
+     - 0.092953
      - 1.6107e-9
      - 1.1516e-8
      - 1.2884e-9
@@ -831,15 +999,15 @@ Bench ron
      - 381.31
      - 212.91
      - 212.07
-     - 100.86
+     - 27.015
    * - ss_1v14_m40
      - 13.399
      - 80.282
      - 16.186
      - 86.08
-     - 159.27
-     - 239.56
-     - 0.0017233
+     - 637.1
+     - 717.38
+     - 0.00043067
      - 1.6486e-9
      - 1.1574e-8
      - 1.3236e-9
@@ -862,15 +1030,15 @@ Bench ron
      - 348.99
      - 214.95
      - 213.9
-     - 101.94
+     - 27.276
    * - ss_1v26_m40
      - 10.096
      - 31.634
      - 17.223
      - 39.277
-     - 62.878
-     - 94.512
-     - 0.0029204
+     - 251.51
+     - 283.15
+     - 0.00072994
      - 1.5374e-9
      - 1.1491e-8
      - 1.2699e-9
@@ -893,15 +1061,15 @@ Bench ron
      - 366.95
      - 210.81
      - 209.92
-     - 99.93
+     - 26.75
    * - ff_1v14_85
      - 15.745
      - 18.502
      - 10.49
      - 19.833
-     - 36.949
-     - 55.451
-     - 0.38595
+     - 147.8
+     - 166.3
+     - 0.09649
      - 1.514e-9
      - 1.1448e-8
      - 1.2525e-9
@@ -924,15 +1092,15 @@ Bench ron
      - 403.47
      - 212.3
      - 211.43
-     - 100.96
+     - 26.929
    * - ff_1v26_85
      - 13.29
      - 15.335
      - 10.583
      - 16.037
-     - 30.622
-     - 45.957
-     - 0.51707
+     - 122.49
+     - 137.82
+     - 0.12927
      - 1.4536e-9
      - 1.1409e-8
      - 1.2246e-9
@@ -955,15 +1123,15 @@ Bench ron
      - 410.23
      - 207.98
      - 207.27
-     - 98.86
+     - 26.381
    * - ff_1v14_m40
      - 10.421
      - 21.119
      - 9.9679
      - 21.119
-     - 42.125
-     - 63.244
-     - 0.022987
+     - 168.5
+     - 189.62
+     - 0.0057466
      - 1.4555e-9
      - 1.1442e-8
      - 1.2449e-9
@@ -986,15 +1154,15 @@ Bench ron
      - 404.42
      - 210.77
      - 209.88
-     - 100.3
+     - 26.734
    * - ff_1v26_m40
      - 8.5477
      - 14.498
      - 10.462
      - 14.679
-     - 28.916
-     - 43.414
-     - 0.038863
+     - 115.66
+     - 130.16
+     - 0.0097156
      - 1.3942e-9
      - 1.1396e-8
      - 1.2133e-9
@@ -1017,15 +1185,15 @@ Bench ron
      - 412.53
      - 206.38
      - 205.63
-     - 98.157
+     - 26.179
    * - ff_wcs_1v14_85
      - 15.745
      - 18.502
      - 10.49
      - 19.833
-     - 36.949
-     - 55.451
-     - 0.38595
+     - 147.8
+     - 166.3
+     - 0.09649
      - 1.5141e-9
      - 1.1449e-8
      - 1.2526e-9
@@ -1048,15 +1216,15 @@ Bench ron
      - 403.47
      - 212.3
      - 211.43
-     - 100.96
+     - 26.929
    * - ff_wcs_1v26_85
      - 13.29
      - 15.335
      - 10.583
      - 16.037
-     - 30.622
-     - 45.957
-     - 0.51707
+     - 122.49
+     - 137.82
+     - 0.12927
      - 1.4537e-9
      - 1.1409e-8
      - 1.2246e-9
@@ -1079,15 +1247,15 @@ Bench ron
      - 410.23
      - 207.98
      - 207.27
-     - 98.86
+     - 26.381
    * - ff_wcs_1v14_m40
      - 10.421
      - 21.119
      - 9.9679
      - 21.119
-     - 42.125
-     - 63.244
-     - 0.022987
+     - 168.5
+     - 189.62
+     - 0.0057466
      - 1.4556e-9
      - 1.1442e-8
      - 1.245e-9
@@ -1110,15 +1278,15 @@ Bench ron
      - 404.42
      - 210.77
      - 209.88
-     - 100.3
+     - 26.734
    * - ff_wcs_1v26_m40
      - 8.5477
      - 14.498
      - 10.462
      - 14.679
-     - 28.916
-     - 43.414
-     - 0.038863
+     - 115.66
+     - 130.16
+     - 0.0097156
      - 1.3943e-9
      - 1.1396e-8
      - 1.2133e-9
@@ -1141,15 +1309,15 @@ Bench ron
      - 412.53
      - 206.38
      - 205.63
-     - 98.157
+     - 26.179
    * - ss_bcs_1v14_85
      - 19.622
      - 44.516
      - 16.91
      - 44.592
-     - 88.676
-     - 133.19
-     - 0.29373
+     - 354.7
+     - 399.22
+     - 0.073433
      - 1.7193e-9
      - 1.1588e-8
      - 1.3369e-9
@@ -1172,15 +1340,15 @@ Bench ron
      - 370.12
      - 217.08
      - 216.06
-     - 102.88
+     - 27.547
    * - ss_bcs_1v26_85
      - 15.587
      - 29.599
      - 17.688
      - 29.815
-     - 58.98
-     - 88.579
-     - 0.3718
+     - 235.92
+     - 265.52
+     - 0.092953
      - 1.6106e-9
      - 1.1516e-8
      - 1.2884e-9
@@ -1203,15 +1371,15 @@ Bench ron
      - 381.31
      - 212.91
      - 212.07
-     - 100.86
+     - 27.015
    * - ss_bcs_1v14_m40
      - 13.399
      - 80.282
      - 16.186
      - 86.08
-     - 159.27
-     - 239.56
-     - 0.0017233
+     - 637.1
+     - 717.38
+     - 0.00043067
      - 1.6485e-9
      - 1.1573e-8
      - 1.3235e-9
@@ -1234,15 +1402,15 @@ Bench ron
      - 348.99
      - 214.95
      - 213.9
-     - 101.94
+     - 27.276
    * - ss_bcs_1v26_m40
      - 10.096
      - 31.634
      - 17.223
      - 39.277
-     - 62.878
-     - 94.512
-     - 0.0029204
+     - 251.51
+     - 283.15
+     - 0.00072994
      - 1.5373e-9
      - 1.1491e-8
      - 1.2699e-9
@@ -1265,7 +1433,7 @@ Bench ron
      - 366.95
      - 210.81
      - 209.92
-     - 99.93
+     - 26.75
 
 Bench hold_leak
 ---------------
@@ -1324,7 +1492,10 @@ Bench comparator
 
    * - Case
      - pair_drain_v
+     - pair_gm_ms
      - pair_density_nv
+     - drain_ff
+     - drain_mismatch_ff
      - clock1
      - clock2
      - rise1
@@ -1338,407 +1509,467 @@ Bench comparator
      - sign_plus
      - sign_minus
      - start_low
+     - integration_gain
+     - pair_noise_mv
+     - reset_noise_mv
      - noise_mv
-     - kick_level
-     - plate_before
-     - offset_mv
    * - tt_1v14_85
      - 0.93541
+     - 2.1643
      - 4.0163
+     - 181.26
+     - 0.06
      - 1.88e-8
      - 3.13e-8
-     - 1.9902e-8
-     - 3.2344e-8
-     - 1.0003e-6
+     - 2.0262e-8
+     - 3.2691e-8
+     - 9.9488e-7
      - 1.14
-     - 1.0004e-6
-     - 1.9467e-8
-     - 0.66659
-     - 1.1015
+     - 1.0289e-6
+     - 1.9563e-8
+     - 0.76224
+     - 1.462
      - 1
      - -1
      - 1
-     - 0.11
-     - 9.9887e-07..1.14
-     - -0.00042438..0.0045751
-     - 0.65009
+     - 9.1015
+     - 0.10286
+     - 0.025664
+     - 0.10602
    * - tt_1v26_85
      - 1.0424
+     - 2.2427
      - 3.9647
+     - 181.06
+     - 0.059
      - 1.88e-8
      - 3.13e-8
-     - 1.9784e-8
-     - 3.2237e-8
-     - 9.5873e-7
+     - 2.0083e-8
+     - 3.2522e-8
+     - 9.8783e-7
      - 1.26
-     - 9.6148e-7
-     - 1.9409e-8
-     - 0.60887
-     - 0.98377
+     - 9.8827e-7
+     - 1.9493e-8
+     - 0.69307
+     - 1.2823
      - 1
      - -1
      - 1
-     - 0.11362
-     - 9.5939e-07..1.26
-     - -0.0004096..0.0045896
-     - 0.31274
+     - 8.5846
+     - 0.10649
+     - 0.027224
+     - 0.10992
    * - tt_1v14_m40
      - 0.92663
+     - 3.0806
      - 2.7029
+     - 181.05
+     - 0.058
      - 1.88e-8
      - 3.13e-8
-     - 1.9924e-8
-     - 3.2367e-8
-     - 6.0721e-9
+     - 2.0277e-8
+     - 3.2723e-8
+     - 5.7453e-9
      - 1.14
-     - 6.1402e-9
-     - 1.9472e-8
-     - 0.6716
-     - 1.1237
+     - 6.1479e-9
+     - 1.9567e-8
+     - 0.76678
+     - 1.477
      - 1
      - -1
      - 1
-     - 0.073749
-     - 6.463e-09..1.14
-     - -0.00077177..0.004228
-     - -0.3613
+     - 13.047
+     - 0.06902
+     - 0.014453
+     - 0.070517
    * - tt_1v26_m40
      - 1.0295
+     - 3.2207
      - 2.6585
+     - 180.86
+     - 0.059
      - 1.88e-8
      - 3.13e-8
-     - 1.9767e-8
-     - 3.2222e-8
-     - 8.6637e-9
+     - 2.0045e-8
+     - 3.2493e-8
+     - 8.2633e-9
      - 1.26
-     - 8.759e-9
-     - 1.9403e-8
-     - 0.60258
-     - 0.96658
+     - 8.6832e-9
+     - 1.9485e-8
+     - 0.68425
+     - 1.2447
      - 1
      - -1
      - 1
-     - 0.076581
-     - 8.9228e-09..1.26
-     - -0.00076804..0.0042316
-     - -0.70957
+     - 12.185
+     - 0.071866
+     - 0.015484
+     - 0.073515
    * - ss_1v14_85
      - 0.96556
+     - 1.8542
      - 4.3454
+     - 196.59
+     - 0.06
      - 1.88e-8
      - 3.13e-8
-     - 2.0286e-8
-     - 3.2716e-8
-     - 1.1774e-7
+     - 2.0761e-8
+     - 3.3195e-8
+     - 1.2354e-7
      - 1.14
-     - 1.1868e-7
-     - 1.9715e-8
-     - 0.91447
-     - 1.4852
+     - 1.2357e-7
+     - 1.9845e-8
+     - 1.0447
+     - 1.9603
      - 1
      - -1
      - 1
-     - 0.10161
-     - 1.194e-07..1.14
-     - -0.00059509..0.0044047
-     - -0.18466
+     - 9.8532
+     - 0.095066
+     - 0.022763
+     - 0.097753
    * - ss_1v26_85
      - 1.0738
+     - 1.9257
      - 4.2864
+     - 196.39
+     - 0.06
      - 1.88e-8
      - 3.13e-8
-     - 2.011e-8
-     - 3.2555e-8
-     - 1.1294e-7
+     - 2.0494e-8
+     - 3.2933e-8
+     - 1.1206e-7
      - 1.26
-     - 1.1401e-7
-     - 1.9632e-8
-     - 0.83158
-     - 1.3097
+     - 1.1841e-7
+     - 1.9745e-8
+     - 0.94492
+     - 1.6933
      - 1
      - -1
      - 1
-     - 0.10511
-     - 1.1422e-07..1.26
-     - -0.00059152..0.0044082
-     - -0.53301
+     - 9.2652
+     - 0.0986
+     - 0.02422
+     - 0.10153
    * - ss_1v14_m40
      - 0.96891
+     - 2.5425
      - 2.9858
+     - 196.36
+     - 0.059
      - 1.88e-8
      - 3.13e-8
-     - 2.0371e-8
-     - 3.2804e-8
-     - 1.382e-9
+     - 2.0838e-8
+     - 3.3314e-8
+     - 1.2819e-9
      - 1.14
-     - 1.382e-9
-     - 1.9768e-8
-     - 0.9672
-     - 1.5705
+     - 1.2977e-9
+     - 1.99e-8
+     - 1.0994
+     - 2.0372
      - 1
      - -1
      - 1
-     - 0.067887
-     - 1.9019e-09..1.14
-     - -0.0058747..-0.00087485
-     - -1.0504
+     - 14.236
+     - 0.063674
+     - 0.01272
+     - 0.064932
    * - ss_1v26_m40
      - 1.0746
+     - 2.6632
      - 2.9348
+     - 196.16
+     - 0.059
      - 1.88e-8
      - 3.13e-8
-     - 2.0132e-8
-     - 3.2581e-8
-     - 2.1254e-9
+     - 2.0489e-8
+     - 3.2945e-8
+     - 1.9963e-9
      - 1.26
-     - 2.1254e-9
-     - 1.9666e-8
-     - 0.86507
-     - 1.3311
+     - 2.0127e-9
+     - 1.9778e-8
+     - 0.97773
+     - 1.6885
      - 1
      - -1
      - 1
-     - 0.070556
-     - 2.4238e-09..1.26
-     - -0.0058739..-0.00087396
-     - -1.4404
+     - 13.274
+     - 0.066367
+     - 0.013648
+     - 0.067755
    * - ff_1v14_85
      - 0.91197
+     - 2.4579
      - 3.77
-     - 1.8801e-8
-     - 3.1301e-8
-     - 1.9644e-8
-     - 3.2096e-8
-     - 6.344e-6
+     - 165.93
+     - 0.059
+     - 1.88e-8
+     - 3.13e-8
+     - 1.9919e-8
+     - 3.2353e-8
+     - 6.4036e-6
      - 1.14
-     - 6.3483e-6
-     - 1.9308e-8
-     - 0.50757
-     - 0.84371
+     - 6.4051e-6
+     - 1.9379e-8
+     - 0.57892
+     - 1.1182
      - 1
      - -1
      - 1
-     - 0.11832
-     - 6.3457e-06..1.14
-     - -0.00024513..0.0047529
-     - 1.4537
+     - 8.5752
+     - 0.11079
+     - 0.028469
+     - 0.11439
    * - ff_1v26_85
      - 1.0189
+     - 2.5388
      - 3.7262
-     - 1.8801e-8
-     - 3.1301e-8
-     - 1.9563e-8
-     - 3.2022e-8
-     - 6.2128e-6
+     - 165.74
+     - 0.059
+     - 1.88e-8
+     - 3.13e-8
+     - 1.9795e-8
+     - 3.224e-8
+     - 6.2662e-6
      - 1.26
-     - 6.2164e-6
-     - 1.9266e-8
-     - 0.46594
-     - 0.76204
+     - 6.2673e-6
+     - 1.933e-8
+     - 0.52958
+     - 0.99494
      - 1
      - -1
      - 1
-     - 0.12206
-     - 6.2143e-06..1.26
-     - -0.00018598..0.0048114
-     - 1.1607
+     - 8.1122
+     - 0.11449
+     - 0.030112
+     - 0.11839
    * - ff_1v14_m40
      - 0.8887
+     - 3.6206
      - 2.4906
+     - 165.76
+     - 0.058
      - 1.88e-8
      - 3.13e-8
-     - 1.9629e-8
-     - 3.2082e-8
-     - 4.0392e-8
+     - 1.9893e-8
+     - 3.2336e-8
+     - 4.1547e-8
      - 1.14
-     - 4.0405e-8
-     - 1.9288e-8
-     - 0.48713
-     - 0.82876
+     - 4.1554e-8
+     - 1.9357e-8
+     - 0.55627
+     - 1.0921
      - 1
      - -1
      - 1
-     - 0.079792
-     - 4.0158e-08..1.14
-     - -0.00067638..0.0043229
-     - 0.31994
+     - 12.151
+     - 0.074669
+     - 0.01622
+     - 0.07641
    * - ff_1v26_m40
      - 0.99051
+     - 3.7686
      - 2.4546
-     - 1.8801e-8
-     - 3.1301e-8
-     - 1.9525e-8
-     - 3.1987e-8
-     - 4.9105e-8
+     - 165.56
+     - 0.058
+     - 1.88e-8
+     - 3.13e-8
+     - 1.9739e-8
+     - 3.219e-8
+     - 4.776e-8
      - 1.26
-     - 4.9642e-8
-     - 1.9241e-8
-     - 0.44021
-     - 0.72454
+     - 5.0729e-8
+     - 1.9301e-8
+     - 0.50032
+     - 0.93832
      - 1
      - -1
      - 1
-     - 0.082726
-     - 4.9315e-08..1.26
-     - -0.00065961..0.0043393
-     - -0.015279
+     - 11.389
+     - 0.077598
+     - 0.017315
+     - 0.079506
    * - ff_wcs_1v14_85
      - 0.86903
+     - 2.4488
      - 3.7717
-     - 1.8801e-8
-     - 3.1301e-8
-     - 1.9712e-8
-     - 3.2164e-8
-     - 6.344e-6
+     - 195.94
+     - 0.058
+     - 1.88e-8
+     - 3.13e-8
+     - 1.9988e-8
+     - 3.2424e-8
+     - 6.4042e-6
      - 1.14
-     - 6.3484e-6
-     - 1.9372e-8
-     - 0.57159
-     - 0.91167
+     - 6.4057e-6
+     - 1.9444e-8
+     - 0.64384
+     - 1.1872
      - 1
      - -1
      - 1
-     - 0.11155
-     - 6.3457e-06..1.14
-     - -0.00018952..0.0048083
-     - 0.37674
+     - 8.0465
+     - 0.10511
+     - 0.027921
+     - 0.10875
    * - ff_wcs_1v26_85
      - 0.97343
+     - 2.5299
      - 3.7273
-     - 1.8801e-8
-     - 3.1301e-8
-     - 1.9629e-8
-     - 3.2089e-8
-     - 6.2128e-6
+     - 195.74
+     - 0.059
+     - 1.88e-8
+     - 3.13e-8
+     - 1.9864e-8
+     - 3.231e-8
+     - 6.2667e-6
      - 1.26
-     - 6.2165e-6
-     - 1.9327e-8
-     - 0.52645
-     - 0.82883
+     - 6.2679e-6
+     - 1.9391e-8
+     - 0.59109
+     - 1.0633
      - 1
      - -1
      - 1
-     - 0.11487
-     - 6.2143e-06..1.26
-     - -0.00013051..0.0048664
-     - 0.08383
+     - 7.6398
+     - 0.10841
+     - 0.029422
+     - 0.11233
    * - ff_wcs_1v14_m40
      - 0.84253
+     - 3.6054
      - 2.491
+     - 195.75
+     - 0.057
      - 1.88e-8
      - 3.13e-8
-     - 1.9696e-8
-     - 3.2149e-8
-     - 4.0399e-8
+     - 1.9959e-8
+     - 3.2403e-8
+     - 4.1548e-8
      - 1.14
-     - 4.0413e-8
-     - 1.9349e-8
-     - 0.54811
-     - 0.8956
+     - 4.1556e-8
+     - 1.9419e-8
+     - 0.61867
+     - 1.1585
      - 1
      - -1
      - 1
-     - 0.075236
-     - 4.0147e-08..1.14
-     - -0.0055517..-0.00055252
-     - -0.57201
+     - 11.395
+     - 0.070816
+     - 0.015915
+     - 0.072582
    * - ff_wcs_1v26_m40
      - 0.94101
+     - 3.7531
      - 2.455
-     - 1.8801e-8
-     - 3.1301e-8
-     - 1.959e-8
-     - 3.2052e-8
-     - 4.9105e-8
+     - 195.55
+     - 0.058
+     - 1.88e-8
+     - 3.13e-8
+     - 1.9804e-8
+     - 3.2256e-8
+     - 4.776e-8
      - 1.26
-     - 4.9651e-8
-     - 1.9298e-8
-     - 0.49717
-     - 0.78975
+     - 5.073e-8
+     - 1.9359e-8
+     - 0.55871
+     - 1.0037
      - 1
      - -1
      - 1
-     - 0.077855
-     - 4.9557e-08..1.26
-     - -0.0055344..-0.00053551
-     - -0.90693
+     - 10.723
+     - 0.073442
+     - 0.016921
+     - 0.075366
    * - ss_bcs_1v14_85
      - 0.9934
+     - 1.8585
      - 4.3457
+     - 166.59
+     - 0.06
      - 1.88e-8
      - 3.13e-8
-     - 2.0167e-8
-     - 3.2598e-8
-     - 1.1777e-7
+     - 2.0644e-8
+     - 3.3076e-8
+     - 1.2353e-7
      - 1.14
-     - 1.1866e-7
-     - 1.9607e-8
-     - 0.80704
-     - 1.367
+     - 1.2356e-7
+     - 1.9735e-8
+     - 0.93487
+     - 1.8435
      - 1
      - -1
      - 1
-     - 0.10817
-     - 1.194e-07..1.14
-     - -0.00072336..0.0042764
-     - 0.78022
+     - 10.43
+     - 0.1005
+     - 0.023361
+     - 0.10318
    * - ss_bcs_1v26_85
      - 1.1035
+     - 1.9301
      - 4.2866
+     - 166.39
+     - 0.06
      - 1.88e-8
      - 3.13e-8
-     - 1.9995e-8
-     - 3.244e-8
-     - 1.1294e-7
+     - 2.0378e-8
+     - 3.2815e-8
+     - 1.1206e-7
      - 1.26
-     - 1.1398e-7
-     - 1.9531e-8
-     - 0.73103
-     - 1.1945
+     - 1.184e-7
+     - 1.9642e-8
+     - 0.84196
+     - 1.5775
      - 1
      - -1
      - 1
-     - 0.11211
-     - 1.1355e-07..1.26
-     - -0.00072014..0.0042796
-     - 0.47135
+     - 9.7666
+     - 0.10446
+     - 0.024962
+     - 0.1074
    * - ss_bcs_1v14_m40
      - 0.99573
+     - 2.5492
      - 2.986
+     - 166.37
+     - 0.059
      - 1.88e-8
      - 3.13e-8
-     - 2.0247e-8
-     - 3.2679e-8
-     - 1.382e-9
+     - 2.0719e-8
+     - 3.3194e-8
+     - 1.2819e-9
      - 1.14
-     - 1.382e-9
-     - 1.965e-8
-     - 0.8494
-     - 1.4464
+     - 1.2977e-9
+     - 1.978e-8
+     - 0.97932
+     - 1.9184
      - 1
      - -1
      - 1
-     - 0.072446
-     - 1.9702e-09..1.14
-     - -0.0010647..0.0039353
-     - -0.26423
+     - 15.006
+     - 0.06747
+     - 0.013109
+     - 0.068731
    * - ss_bcs_1v26_m40
      - 1.1036
+     - 2.6703
      - 2.9348
+     - 166.17
+     - 0.059
      - 1.88e-8
      - 3.13e-8
-     - 2.0009e-8
-     - 3.2458e-8
-     - 2.1254e-9
+     - 2.0368e-8
+     - 3.2822e-8
+     - 1.9963e-9
      - 1.26
-     - 2.1254e-9
-     - 1.9557e-8
-     - 0.7566
-     - 1.2085
+     - 2.0127e-9
+     - 1.9667e-8
+     - 0.86692
+     - 1.5674
      - 1
      - -1
      - 1
-     - 0.075446
-     - 2.7352e-09..1.26
-     - -0.0010642..0.0039357
-     - -0.61475
+     - 13.931
+     - 0.070482
+     - 0.014129
+     - 0.071885

@@ -279,12 +279,16 @@ proc datasheet::drawn_benches {config root} {
     return $benches
 }
 
-proc datasheet::cell_words {cells} {
-    set words [lmap cell $cells {string map {_ " "} $cell}]
-    if {[llength $words] < 2} {
-        return [join $words]
+# items as a list in words: a, b and c
+proc datasheet::series {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
     }
-    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+proc datasheet::cell_words {cells} {
+    return [series [lmap cell $cells {string map {_ " "} $cell}]]
 }
 
 proc datasheet::deck_text {path root} {
@@ -342,6 +346,24 @@ proc datasheet::printed_value {printed name path} {
         fail "$path prints no $name"
     }
     return [dict get $printed $name]
+}
+
+# The gain code that each of the benches printed in one run folder of theirs. Every driver bench
+# finds it by the conversion bench's search, so codes that differ are refused.
+proc datasheet::gain_code {run_root benches folder} {
+    set code ""
+    foreach bench $benches {
+        set log [file join $run_root spec $bench $folder run.log]
+        set value [printed_value [read_printed $log] gain_code $log]
+        if {![string is integer -strict $value] || $value < 0 || $value > 7} {
+            fail "$log prints gain_code = $value, which is no 3-bit code"
+        }
+        if {$code ne "" && $value != $code} {
+            fail "$log prints gain_code = $value, where [lindex $benches 0] found $code in $folder"
+        }
+        set code $value
+    }
+    return $code
 }
 
 # the ports table of README.md, as rows of cells
@@ -982,10 +1004,7 @@ proc datasheet::main {arguments} {
         set log [file join $channel_run spec conversion $corner run.log]
         set post_log [file join $channel_run spec conversion $corner post.log]
         set printed [read_printed $log]
-        set code [printed_value $printed gain_code $log]
-        if {![string is integer -strict $code] || $code < 0 || $code > 7} {
-            fail "$log prints gain_code = $code, which is no 3-bit code"
-        }
+        set code [gain_code $channel_run {conversion settling stability openloop noise} $corner]
         dict set trims $corner [dict create code $code gain [printed_value $printed trim_gain $log] \
             supply_ma [printed_value $printed supply_ma $log]]
         if {$corner eq $typical} {
@@ -1031,6 +1050,20 @@ proc datasheet::main {arguments} {
             fail "$path gives [number [dict get $curve error_50ns_mv]] mV at 50 ns, and values.csv '$row_value'"
         }
         lappend settling_curves $corner $curve
+    }
+    set hot_codes {}
+    foreach corner $corners {
+        set folders [glob -nocomplain -tails -directory [file join $channel_run spec settling] \
+            ${corner}_temp_85_vdd_1.14]
+        if {[llength $folders] != 1} {
+            fail "[file join $channel_run spec settling] holds no run of $corner at 85 C and 1.14 V"
+        }
+        lappend hot_codes [gain_code $channel_run settling [lindex $folders 0]]
+    }
+    set sample_codes [dict create]
+    foreach folder [lsort -dictionary [glob -nocomplain -tails -directory \
+            [file join $channel_run spec settling] ${typical}_sample_*]] {
+        dict incr sample_codes [gain_code $channel_run settling $folder]
     }
 
     # loop gain at each corner
@@ -1136,8 +1169,10 @@ proc datasheet::main {arguments} {
         the DAC spans vrefn to vrefp, so the code is 1024 (v_dac - 0.3 V)/0.6 V. The code rises as the column\
         voltage falls: 0.45 V gives code 0 and 0.15 V gives full scale."]
     append doc [paragraph "The gain trim code (gain2 to gain0) is found at each corner by the conversion bench, as the\
-        code whose closed-loop gain is the largest not above 2.0. The codes that the $run_name found, with the\
-        gain at that code and the supply current averaged over the eight conversions:"]
+        code whose closed-loop gain is the largest not above 2.0. The settling, stability, open-loop and noise\
+        benches run the same search in their own decks, and in the $run_name each found the conversion bench's\
+        code at each corner, so every driver figure of this datasheet is taken at the code below. The codes,\
+        with the gain at that code and the supply current averaged over the eight conversions:"]
     set trim_rows {{Corner "Gain code" "Closed-loop gain" "Supply current"}}
     foreach corner $corners {
         set trim [dict get $trims $corner]
@@ -1256,12 +1291,23 @@ proc datasheet::main {arguments} {
         each bit's bottom-to-top voltage against its value at the end of a long track. The plot shows the bit\
         and edge with the largest error at 50 ns at each corner, and the table gives that error and the time\
         after which every bit stays inside 0.29 mV."]
-    set settling_rows {{Corner "Worst bit, edge" "Error at 50 ns" "Inside 0.29 mV after"}}
+    set settling_rows {{Corner "Gain code" "Worst bit, edge" "Error at 50 ns" "Inside 0.29 mV after"}}
     foreach {corner curve} $settling_curves {
-        lappend settling_rows [list $corner "bit [dict get $curve bit], [dict get $curve edge_ns] ns" \
+        lappend settling_rows [list $corner [dict get $trims $corner code] \
+            "bit [dict get $curve bit], [dict get $curve edge_ns] ns" \
             "[number [dict get $curve error_50ns_mv]] mV" "[format %.1f [dict get $curve settle_ns]] ns"]
     }
     append doc [list_table $settling_rows]
+    append doc [paragraph "At 1.14 V and 85 C the settling bench's own search finds codes [series $hot_codes] at\
+        [series $corners], because the rppd string's temperature coefficient moves the gain against the\
+        column's fixed 2 kOhm."]
+    if {[dict size $sample_codes] > 0} {
+        set counts [lmap code [lsort -integer [dict keys $sample_codes]] {
+            string cat "code $code in [dict get $sample_codes $code]"
+        }]
+        append doc [paragraph "Each mismatch sample at $typical runs its own search, as each die is trimmed, and the\
+            samples find [series $counts]."]
+    }
     append doc [figure $settling_png "Error of the worst bit after the track edge, extracted core with the DAC and switches on\
         the schematic, $run_name. The\
         dashed lines mark the 0.29 mV limit and the end of the 50 ns track window."]
@@ -1271,10 +1317,10 @@ proc datasheet::main {arguments} {
         string and finds the loop gain from a voltage and a current injection. The plot and the table are of\
         the track run at 0.6 V output. The phase margin row takes the lowest margin of 0.3, 0.6 and 0.9 V\
         output."]
-    set loop_rows {{Corner Crossover "Phase margin"}}
+    set loop_rows {{Corner "Gain code" Crossover "Phase margin"}}
     foreach {corner loop} $loops {
-        lappend loop_rows [list $corner "[number [dict get $loop crossover_mhz]] MHz" \
-            "[number [dict get $loop margin_deg]] deg"]
+        lappend loop_rows [list $corner [dict get $trims $corner code] \
+            "[number [dict get $loop crossover_mhz]] MHz" "[number [dict get $loop margin_deg]] deg"]
     }
     append doc [list_table $loop_rows]
     append doc [figure $loop_png "Loop gain and phase in track at 0.6 V output, extracted core with the DAC and\

@@ -150,7 +150,7 @@ cases continue the numbering above.
        kicks the bias line through M7's gate-drain capacitance.
      - serious
      - The op-amp's sources hang on a filtered line (5 kOhm into a MOS capacitor of about 24 pF,
-       about 170 ns), and M7's gate is tied to it through 0.6 kOhm.
+       about 170 ns), and M7's gate is tied to it through 0.12 kOhm.
      - settling at every corner, both directions. The tail at tt_1v20_27 fell from 0.22 to 0.02 mV
        on the schematic (the bias-line note), and the larger capacitor halved the residue at
        ss_1v14_m40 on the extracted core (the cold-corner settling note).
@@ -198,7 +198,7 @@ Operating range and margin
 A third review read the plan for the whole operating range with the design as it stood and worked
 cases by hand. Its cases continue the numbering above. The first class-AB drive of M7 for DR18 was
 then read by a reviewer who had no part in it, who ran 14 simulations on a copy of the extracted
-core with the change added by hand, and those cases (R4 onwards) follow.
+core with the change added by hand, and those cases (R4 to R8) follow.
 
 .. list-table::
    :header-rows: 1
@@ -300,4 +300,8 @@ core with the change added by hand, and those cases (R4 onwards) follow.
      - minor
      - Every figure of a change is taken on its own extraction. The redraw is not landed.
      - the drawn variant's runs in the class-AB note.
-
+   * - R9
+     - The settling deck held code 4. The trim's code 6 at ff_1v26_85 gave 0.51 mV at 50 ns.
+     - serious
+     - Driver decks search the trim. Capacitors hold both cascode gates, R1 is 0.12 kOhm.
+     - settling, every corner.

@@ -55,11 +55,19 @@ when hot, and vpc (one unit into 19 kOhm) keeps M9 saturated above out1. The hea
 Vds - Vdsat per device.
 
 The op-amp's sources (M5, M12, M15) hang on pbias_filtered, which 5 kOhm (R4) and a MOS capacitor
-(M16, 64 um by 25 um, about 24 pF) take from pbias, and M7's gate hangs on it through 0.6 kOhm with
-3 pF to vdd. The output's swing kicks M7's gate through its gate-drain capacitance and the wiring
-beside it, and the loop suppresses a bias error that decays over some tens of ns poorly. The
+(M16, 64 um by 25 um, about 24 pF) take from pbias, and M7's gate hangs on it through 0.12 kOhm (R1)
+with 3 pF to vdd. The output's swing kicks M7's gate through its gate-drain capacitance and the
+wiring beside it, and the loop suppresses a bias error that decays over some tens of ns poorly. The
 filtered line keeps the kick small and spreads it over about 170 ns, which the loop holds, and
-filters the bias core's noise.
+filters the bias core's noise. R1 is small because the displacement current of that capacitance
+flows through it for the whole slew and would lift M7's gate, and with it take current from M7,
+while the output rises.
+
+The cascode gates are held by MOS capacitors: M17 (40 um by 10 um, about 4.4 pF) from vnc to vss
+and M18 (16 um by 9 um, about 1.8 pF) from vpc to vdd. A full-scale step moves the mirror's sources
+and the tail by about 0.1 V, which the cascodes' gate-source capacitance would otherwise pass to vnc
+and vpc, and vnc then returns only through the replica's 1/gm, over some tens of ns. The capacitor
+on vpc also filters the noise of R3 and M15.
 
 Compensation
 ------------
@@ -77,11 +85,12 @@ where rppd is high and 1/gm6 low, it brings the zero near the crossover and slow
 against the source resistance.
 
 The quantities of the rule at each corner come from ``make loop_table``, which runs
-benches/loop_table.sp on the schematic (doc/loop_table.rst): gm1 and gm6 at the operating point with
-0.6 V out, C_E summed from the device capacitances on out1, C_L as the admittance of a copy of the
-load in track at 1 MHz (string, Cf, DAC, switches and wiring), and the drawn Cc as a lone cap_cmim
-at the corner. Crossover and margin are the stability bench's on the extracted core, from the
-sign-off run that the README names.
+benches/loop_table.sp on the schematic (doc/loop_table.rst, at commit 33ebd13): gm1 and gm6 at the
+operating point with about 0.6 V out, C_E summed from the device capacitances on out1, C_L as the
+admittance of a copy of the load in track at 1 MHz (string, Cf, DAC, switches and wiring), and the
+drawn Cc as a lone cap_cmim at the corner. Crossover and margin are the stability bench's on the
+extracted core, from the sign-off run that the README names. Every figure is at the corner's gain
+code.
 
 .. list-table::
    :header-rows: 1
@@ -90,9 +99,13 @@ sign-off run that the README names.
      - tt_1v20_27
      - ss_1v14_m40
      - ff_1v26_85
+   * - Gain code
+     - 4
+     - 1
+     - 6
    * - gm1, gm6
      - 1.36 mS, 3.30 mS
-     - 1.61 mS, 4.13 mS
+     - 1.61 mS, 4.14 mS
      - 1.17 mS, 2.68 mS
    * - C_E, C_L
      - 0.13 pF, 3.59 pF
@@ -100,16 +113,16 @@ sign-off run that the README names.
      - 0.13 pF, 3.41 pF
    * - omega2
      - 8.9e8 rad/s
-     - 10.8e8 rad/s
-     - 7.6e8 rad/s
+     - 10.9e8 rad/s
+     - 7.5e8 rad/s
    * - Cc by the rule, drawn Cc
      - 0.88 pF, 2.00 pF
-     - 0.86 pF, 2.20 pF
-     - 0.89 pF, 1.80 pF
+     - 0.85 pF, 2.20 pF
+     - 0.90 pF, 1.80 pF
    * - Crossover, lowest margin in track
-     - 29.3 MHz, 73.6 deg
-     - 32.1 MHz, 85.4 deg
-     - 27.6 MHz, 61.7 deg
+     - 29.4 MHz, 74.4 deg
+     - 33.2 MHz, 86.2 deg
+     - 27.0 MHz, 63.5 deg
 
 
 Bias
@@ -139,7 +152,12 @@ and Rin of 0.85 kOhm. The op-amp's inverting input selects one of eight taps thr
 tree of NMOS switches (16 um by 0.13 um). No DC current flows in the tree, so its on-resistance does
 not enter the gain. Each code line drives an inverter pair inside the core. The conversion bench
 finds the code at its own corner, the one with the largest gain not above 2.0, so the span of 0.155
-to 0.445 V lands inside the DAC's 0.3 to 0.9 V.
+to 0.445 V lands inside the DAC's 0.3 to 0.9 V. The settling, stability, open-loop and noise benches
+and the loop table run the same search (benches/gain_search.spice) by operating points before their
+own analyses, so each driver figure is taken at the code that the trim selects at that corner, with
+its supply and temperature. The rppd string's temperature coefficient moves the gain against the
+column's fixed 2 kOhm by about 0.4 percent between 27 and 85 C, so at 1.14 V and 85 C the search
+finds code 3 at tt, where code 4 gives 2.005.
 
 Gain at each code and the code that the conversion bench chose, on the extracted core
 (``signoff sim signoff/atisar.toml conversion`` at each corner):
@@ -191,43 +209,43 @@ Gain at each code and the code that the conversion bench chose, on the extracted
 Corners and crossings
 ---------------------
 
-The sign-off run judges every row with the extracted core at the three corners, and every
-transistor row of the specification is met there. Settling binds at ss_1v14_m40 on the falling step
-(0.197 mV at 50 ns in the run of d2a68a2), and the phase margin and the driver noise bind at
-ff_1v26_85 (61.9 degrees at 0.9 V output and 0.246 mV). At ff_1v26_85 the rising step overshoots
-after slewing and rings with a period near 30 ns, and enters the 0.29 mV band at 49.4 ns. The stretch row at 40 ns is met only
-at tt_1v20_27. The cold-corner and hot-corner settling notes give the attempts that led to Rz and
-the filtered bias line as drawn.
+The sign-off run judges every row with the extracted core at the three corners, each at its trimmed
+gain code, and every transistor row of the specification is met there. Settling binds at
+ss_1v14_m40 on the falling step (0.058 mV at 50 ns), and the phase margin and the driver noise bind
+at ff_1v26_85 (63.5 degrees at 0.9 V output and 0.248 mV). At ff_1v26_85 the rising step still
+overshoots after slewing and rings near the crossover, and enters the 0.29 mV band at 48.1 ns. The
+stretch row at 40 ns is met only at tt_1v20_27. The cold-corner and hot-corner settling notes give
+the attempts that led to Rz and the filtered bias line as drawn, and the note on the fast corner's
+trimmed gain code those that led to the capacitors on the cascode gates and the small R1.
 
 The crossings runs (``make crossings``, doc/crossings.rst) take each block's shortest bench on the
-extracted core to every crossing of 1.14 and 1.26 V with -40 and 85 C, at tt, ss and ff with their own
-passives and at fast MOS with wcs passives and slow MOS with bcs passives. The table of commit acb1b01
-has these misses, all on the pending list:
+extracted core to every crossing of 1.14 and 1.26 V with -40 and 85 C, at tt, ss and ff with their
+own passives and at fast MOS with wcs passives and slow MOS with bcs passives, each bench at the
+gain code that its own search finds there. The table of commit 33ebd13 has these misses, all on the
+pending list:
 
-- Settling misses at every hot case but slow MOS with bcs passives: 0.455 and 0.427 mV at tt, 0.582
-  and 0.427 mV at ss (1.14 and 1.26 V), 0.375 mV at ff at 1.14 V, and 2.741 and 1.428 mV at fast MOS
-  with wcs passives, where the bias unit falls to 0.69 times typical and the crossover to 18.4 MHz.
-  The rising step slews on M7's fixed current and rings, and the slow-hot falling step decays with
-  about 8 ns. The case at 1.14 V and 85 C is the row settling_1v14_85 at each corner. The class-A
-  levers (the slow and hot settling note) and a class-AB drive through a capacitor (the class-AB
-  note) were tried.
-- At slow MOS with bcs passives and 85 C the open-loop gain is 64.0 dB at 1.14 V and 63.6 dB at
-  1.26 V, and the driver noise 0.256 mV. The bias unit is 1.18 to 1.21 times typical there.
+- Settling misses at fast MOS with wcs passives and 85 C: 1.018 and 0.517 mV at 1.14 and 1.26 V
+  (code 1), where the bias unit falls to 0.69 and 0.70 times typical. Every other case settles
+  within 0.226 mV (ss, 1.14 V, 85 C), the row settling_1v14_85 among them.
+- At slow MOS with bcs passives and 85 C the open-loop gain is 64.2 dB at 1.14 V and 63.8 dB at
+  1.26 V, and the driver noise 0.2501 mV at 1.26 V (code 6). The bias unit is 1.18 to 1.21 times
+  typical there.
 - The bias unit spans 0.69 to 1.41 times typical, outside the 15 percent that the project's own row
   holds at the three corners, because both shares of the unit go as the inverse of the rppd sheet
   resistance and the CTAT share's Vgs follows the NMOS threshold. A CTAT share from a bipolar Vbe
   would take the threshold out.
 
-Every cold case settles within 0.2 mV, at most 0.193 mV at ss_1v14_m40. The phase margin is at least 61.7 degrees (ff_1v26_85) at every crossing, and
-the comparator's offset reaches 1.45 mV at ff, 1.14 V and 85 C, which the endpoint trim removes.
+Every cold case settles within 0.09 mV. The phase margin is at least 63.5 degrees (ff_1v26_85) at
+every crossing. The extracted comparator's offset on the floating plate reaches 2.03 mV at ff,
+1.14 V and 85 C (doc/comparator_crossings.rst), which the endpoint trim removes.
 
 Margins
 -------
 
 The project holds the driver to design targets inside the specification's rows at the three
-corners on the extracted core. Figures are from the sign-off run that ``.ci/run`` made on a clean
-clone of commit d2a68a2. The settling time is the post script's settle_ns, the last time that the
-worst bit of either step is outside 0.29 mV.
+corners on the extracted core, each at its trimmed gain code (4, 1 and 6). Figures are from the
+sign-off run that the README names. The settling time is the post script's settle_ns, the last time
+that the worst bit of either step is outside 0.29 mV.
 
 .. list-table::
    :header-rows: 1
@@ -237,31 +255,34 @@ worst bit of either step is outside 0.29 mV.
      - ss_1v14_m40
      - ff_1v26_85
    * - Phase margin at least 63 deg
-     - 73.8 deg
-     - 86.3 deg
-     - 61.9 deg, missed
+     - 74.4 deg
+     - 86.2 deg
+     - 63.5 deg
    * - Driver noise at most 0.24 mV
-     - 0.219 mV
-     - 0.175 mV
-     - 0.246 mV, missed
+     - 0.218 mV
+     - 0.170 mV
+     - 0.248 mV, missed
    * - Error inside 0.29 mV from 45 ns, both steps
-     - from 36.2 ns
-     - from 47.3 ns, missed
-     - from 49.4 ns, missed
+     - from 36.4 ns
+     - from 42.8 ns
+     - from 48.1 ns, missed
    * - DC gain at least 67 dB
      - 71.2 dB
-     - 73.0 dB
-     - 67.3 dB
+     - 72.8 dB
+     - 67.4 dB
 
-At 1.14 V and 85 C the same run reads 0.502, 0.565 and 0.504 mV at 50 ns at tt, ss and ff, settled
-from 54.2, 55.4 and 51.0 ns. The class-AB drive of the class-AB note reached 61.96 degrees, 0.246 mV
-and 44.4 ns at ff_1v26_85 on its drawn core with the same DAC. The misses stand on the pending list
-as driver_margins.
+At 1.14 V and 85 C the same run reads 0.131, 0.226 and 0.225 mV at 50 ns at tt, ss and ff (codes
+3, 1 and 6), settled from 41.1, 48.6 and 49.6 ns. With the column's edge at 1 ns in place of 0.1 ns
+the three corners settle from 36.8, 43.3 and 48.6 ns (the note on the fast corner's trimmed gain
+code). The misses stand on the pending list as driver_margins.
 
 Mismatch
 --------
 
 ``make mc`` runs the open-loop and settling benches over 30 fixed-seed samples at tt_1v20_27 on the
-extracted core. The input-referred offset spans -1.62 mV (sample 11) to +1.75 mV (sample 15) with a sigma of 0.75 mV about a
-systematic 0.22 mV. Settling over the same 30 samples is the settling_mismatch row of the sign-off
-run: at most 0.099 mV at 50 ns (sample 22).
+extracted core. In its run at commit 7bf07e2, with code 4 in every sample, the input-referred
+offset spanned -1.62 mV (sample 11) to +1.75 mV (sample 15) with a sigma of 0.75 mV about a
+systematic 0.22 mV. Each sample now runs its own gain search, as each die is trimmed, and code 4's
+gain of 1.996 lies close enough to 2.0 that the samples find code 3 in 19 and code 4 in 11. Settling
+over the same 30 samples is the settling_mismatch row of the sign-off run: at most 0.037 mV at 50 ns
+(sample 2, code 4).

@@ -257,6 +257,37 @@ test settling-worst-bit {the curve is the slow bit's after its own edge} -body {
     list [dict get $curve bit] [dict get $curve edge_ns] $at_50
 } -result {3 299.9 1}
 
+# gain codes of the driver benches in one run
+proc gain_run {codes} {
+    set run [tcltest::makeDirectory gain_run[incr ::gain_runs]]
+    foreach {bench code} $codes {
+        file mkdir [file join $run spec $bench ff_1v26_85]
+        set handle [open [file join $run spec $bench ff_1v26_85 run.log] w]
+        puts $handle "gains by code: 1.70 1.74 1.79 1.83 1.87 1.92 1.97 2.02\ngain_code = $code\ntrim_gain = 1.97"
+        close $handle
+    }
+    return $run
+}
+
+test gain-code-agree {benches that found the same code give it} -body {
+    datasheet::gain_code [gain_run {conversion 6 settling 6 noise 6}] {conversion settling noise} ff_1v26_85
+} -result 6
+
+test gain-code-differ {a bench that found another code fails, in either order} -body {
+    list [catch {datasheet::gain_code [gain_run {conversion 6 settling 4}] {conversion settling} ff_1v26_85} one] \
+        [string match "*settling*prints gain_code = 4, where conversion found 6*" $one] \
+        [catch {datasheet::gain_code [gain_run {conversion 4 settling 6}] {conversion settling} ff_1v26_85} two] \
+        [string match "*settling*prints gain_code = 6, where conversion found 4*" $two]
+} -result {1 1 1 1}
+
+test gain-code-range {a code outside the three bits fails} -body {
+    datasheet::gain_code [gain_run {settling 8}] settling ff_1v26_85
+} -returnCodes error -match glob -result {*prints gain_code = 8, which is no 3-bit code}
+
+test gain-code-missing {a bench without a run log fails} -body {
+    datasheet::gain_code [gain_run {conversion 6}] {conversion stability} ff_1v26_85
+} -returnCodes error -match glob -result {*stability*ff_1v26_85*run.log*}
+
 # the commit of a run
 test commit-newest {the newest commit before the run, with the inputs that differ from it} -body {
     set head [exec git -C $root rev-parse --short=7 HEAD]

@@ -52,34 +52,36 @@ doc/switch_sizing.rst and doc/design_review.rst.
 
 All figures are from the whole `signoff run` of signoff/atisar.toml, signoff/driver_core.toml and
 signoff/comparator.toml, as `.ci/run` runs them, at tt_1v20_27, ss_1v14_m40 and ff_1v26_85
-(spec/table.md and values.csv of the runs that `.ci/run` made on a clean clone of commit a268cd9 on
-2026-12-26). The channel's benches simulate the extracted driver core and the extracted comparator,
-with the DAC and the switches on the schematic with estimated wire loads. Magic's extraction of
-each drawn block has the fingers of each transistor merged into one device of m fingers
+(spec/table.md and values.csv of the `signoff run` of each configuration on commit 33ebd13 on
+2026-12-27). The channel's benches simulate the extracted driver core and the extracted comparator,
+with the DAC and the switches on the schematic with estimated wire loads. Magic's extraction of each
+drawn block has the fingers of each transistor merged into one device of m fingers
 (layout/merge_fingers.py), which the sign-off command matches against the schematic before every
 run. The Netlist column names what each figure simulates. The mismatch row is 30 fixed-seed samples
-at the typical corner. Noise figures are .noise estimates, because ngspice has no periodic noise
-analysis, and the comparator's comes from a replica of its input pair with the integration time
-and drain capacitance of the extracted comparator (doc/comparator.rst). The datasheet,
-doc/datasheet.rst, is generated from the same runs by `make datasheet`.
+at the typical corner. Every driver bench finds the gain code by the conversion bench's search at
+its own corner, supply and temperature (4 at tt_1v20_27, 1 at ss_1v14_m40, 6 at ff_1v26_85), and the
+code of each driver figure is given beside it. Noise figures are .noise estimates, because ngspice
+has no periodic noise analysis, and the comparator's comes from a replica of its input pair with the
+integration time and drain capacitance of the extracted comparator (doc/comparator.rst). The
+datasheet, doc/datasheet.rst, is generated from the same runs by `make datasheet`.
 
 | Row | Limit | tt_1v20_27 | Worst corner | Status | Netlist |
 |---|---|---|---|---|---|
 | Eight DC conversions after endpoint trim (typical) | at most 1.5 LSB | 1.00 LSB | | met | core and comparator extracted |
 | Eight DC conversions after endpoint trim (every corner) | at most 3 LSB | 1.00 LSB | 2.04 LSB (ff) | met | core and comparator extracted |
 | Supply current of the channel's transistors, averaged over eight conversions | at most 0.8 mA | 0.708 mA | | met | core and comparator extracted |
-| Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.070 mV | 0.197 mV (ss) | met | core and comparator extracted |
-| Settling, 30 mismatch samples | at most 0.29 mV | 0.100 mV (worst, sample 22) | | met | core and comparator extracted |
-| Settling at 40 ns (stretch) | at most 0.29 mV | 0.142 mV | 4.89 mV (ff) | missed at ss and ff | core and comparator extracted |
-| Settling at 1.14 V and 85 C, every process corner (project's own row) | at most 0.29 mV | 0.502 mV | 0.565 mV (ss) | missed at every corner, pending | core and comparator extracted |
-| Driver open-loop DC gain at 0.6 V output | at least 66 dB | 71.2 dB | 67.3 dB (ff) | met | core extracted |
-| Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 73.8 deg | 61.9 deg (ff) | met | core extracted |
-| Phase margin in hold | at least 45 deg | 84.5 deg | 74.5 deg (ff) | met | core extracted |
-| Driver and resistor noise at the DAC (.noise estimate) | at most 0.25 mV | 0.219 mV | 0.246 mV (ff) | met | core and comparator extracted |
+| Settling, 50 ns after the track edge, full-scale step | at most 0.29 mV | 0.019 mV (code 4) | 0.058 mV (ss, code 1) | met | core and comparator extracted |
+| Settling, 30 mismatch samples | at most 0.29 mV | 0.037 mV (worst, sample 2, code 4) | | met | core and comparator extracted |
+| Settling at 40 ns (stretch) | at most 0.29 mV | 0.049 mV (code 4) | 2.95 mV (ff, code 6) | missed at ss and ff | core and comparator extracted |
+| Settling at 1.14 V and 85 C, every process corner (project's own row) | at most 0.29 mV | 0.131 mV (code 3) | 0.226 mV (ss, code 1) | met | core and comparator extracted |
+| Driver open-loop DC gain at 0.6 V output | at least 66 dB | 71.2 dB (code 4) | 67.4 dB (ff, code 6) | met | core extracted |
+| Phase margin in track, lowest of 0.3, 0.6 and 0.9 V output | at least 60 deg | 74.4 deg (code 4) | 63.5 deg (ff, code 6) | met | core extracted |
+| Phase margin in hold | at least 45 deg | 85.2 deg (code 4) | 75.9 deg (ff, code 6) | met | core extracted |
+| Driver and resistor noise at the DAC (.noise estimate) | at most 0.25 mV | 0.218 mV (code 4) | 0.248 mV (ff, code 6) | met | core and comparator extracted |
 | Comparator input-referred noise (.noise estimate) | at most 0.2 mV | 0.091 mV | 0.118 mV (ff) | met | comparator extracted |
-| Bias start-up, worst of three starts | at most 2 us | 0.74 us | 0.75 us (ff) | met | core extracted |
-| SNDR, 2048-point tone at 2.49 MHz, model with ss_1v14_m40 parameters | at least 54 dB | | 54.88 dB (ss) | met | model |
-| SNDR on the model (stretch) | at least 56 dB | | 54.88 dB (ss) | missed | model |
+| Bias start-up, worst of three starts | at most 2 us | 0.75 us | 0.75 us (ff) | met | core extracted |
+| SNDR, 2048-point tone at 2.49 MHz, model with ss_1v14_m40 parameters | at least 54 dB | | 54.79 dB (ss) | met | model |
+| SNDR on the model (stretch) | at least 56 dB | | 54.79 dB (ss) | missed | model |
 | Model against transistors, eight codes, largest difference | at most 1 LSB | 1 LSB | 1 LSB (every corner) | met | model, and core and comparator extracted |
 | Logic bench around the model, failed checks | 0 | 0 | | met | RTL |
 | Logic bench, conversions compared | at least 100 | 290 | | met | RTL |
@@ -111,10 +113,10 @@ Gray-code cycle counter and a clock tree without balancing buffers brought the c
 assumed on every net, as before, reads 0.160 mA for the ungated controller and misses both the
 counter's real activity and the gates. The controller's block is 10860 um2 with 194 cells.
 
-The drawn core (`signoff run signoff/driver_core.toml`) passes DRC and LVS (80 devices, 10 ports),
-and its phase margin on the extracted netlist with the DAC load is 61.9 degrees at ff_1v26_85, the
-lowest of the three corners. The planted layout fault, a missing via in the feedback string, fails
-LVS. The core is 23576 um2 (driver_core.area_um2 of that run):
+The drawn core (`signoff run signoff/driver_core.toml`) passes DRC and LVS (82 devices, 10 ports),
+and its phase margin on the extracted netlist with the DAC load is 63.5 degrees at ff_1v26_85 (code
+6), the lowest of the three corners. The planted layout fault, a missing via in the feedback string,
+fails LVS. The core is 24017 um2 (driver_core.area_um2 of that run):
 
 ![driver_core](doc/driver_core_layout.png)
 
@@ -144,7 +146,11 @@ and 4.13 um on the comparator as the largest distance from N+ outside a well to 
 (0.30 um beside a wide Metal2 line) and 0.40 um on the comparator (0.90 um on Metal5).
 
 The conversion bench finds the gain code at its corner: 4 at tt_1v20_27, 1 at ss_1v14_m40 and 6 at
-ff_1v26_85. The eight codes at tt_1v20_27 are 1010, 868, 727, 586, 445, 304, 163 and 23 for column
+ff_1v26_85. The settling, stability, open-loop and noise benches run the same search
+(benches/gain_search.spice) before their own analyses, so each driver figure is taken at the code
+that the trim selects where it is measured. At 1.14 V and 85 C the search finds code 3 at tt, where
+the rppd string's temperature coefficient lifts code 4's gain to 2.005, and over the 30 mismatch
+samples at tt_1v20_27 it finds code 3 in 19 and code 4 in 11. The eight codes at tt_1v20_27 are 1010, 868, 727, 586, 445, 304, 163 and 23 for column
 levels of 0.155 to 0.445 V in seven equal steps. The planted fault that ties the bias start-up
 device's gate to vss, in the schematic and the layout script together, is caught by the startup
 row. The planted fault that draws the PMOS half of every track switch at a hundredth of its width is
@@ -157,30 +163,34 @@ size. At the MSB's size the switch's charge bowed the code by about an LSB over 
 step taken at one level hid from the agreement row and which took the model's SNDR at ss_1v14_m40 to
 53.48 dB once the model carried it (the note "Model offset at the top plate"). With the slow
 corner's parameters, `make linearity` gives DNL within 0.29 LSB and INL within 0.31 LSB over codes 1
-to 1022 with no missing code, and `make spectrum` an SNDR of 54.83 dB over 8192 points (`make
-datasheet` in the same `.ci/run`, with that run's ss_1v14_m40 parameters). The model bench prints
+to 1022 with no missing code, and `make spectrum` an SNDR of 54.89 dB over 8192 points (`make
+datasheet` after the same runs, with their ss_1v14_m40 parameters). The model bench prints
 each of the eight code differences and the model's threshold at each level, and the agreement of
 1 LSB at every corner comes from a turn that top_step.sp measures to a third of an LSB, which leaves
 the model's thresholds 0.18 to 0.20 LSB above the transistors' at ss_1v14_m40 (doc/model.rst,
 Agreement with the transistors).
 
-The driver does not yet meet settling over the whole operating range. At 1.14 V and 85 C it misses
-0.29 mV at every process corner (0.502, 0.565 and 0.504 mV at tt, ss and ff), which the row
-settling_1v14_85 of the project's own holds on signoff/pending, and `make crossings` on the
-extracted core (doc/crossings.rst, discussed in doc/driver.rst) finds the hot cases, the DC gain
-and noise at slow MOS with bcs passives, and the bias unit's spread over the passives outside their
-rows. A class-AB drive of the output source through a capacitor met the row on its drawn core and
-was left after review, because its gate's microsecond memory slows the recovery from a column
-outside the span (doc/notes/class_ab_drive.rst and the design review, R4 to R8). The design targets
-at the three corners (phase margin 63 degrees, noise 0.24 mV, settled from 45 ns, DC gain 67 dB)
-are missed at ff_1v26_85 and, for the settling time, at ss_1v14_m40 (doc/driver.rst, Margins).
-Every such case is on signoff/pending with its figure, and CI prints the list.
+The driver does not yet meet every row over the whole operating range. `make crossings` on the
+extracted core at commit 33ebd13 (doc/crossings.rst, discussed in doc/driver.rst) finds settling
+missed at fast MOS with wcs passives and 85 C (1.018 and 0.517 mV at 1.14 and 1.26 V, where the bias
+unit falls to 0.69 times typical), the DC gain and the noise at slow MOS with bcs passives and 85 C
+(63.8 dB and 0.2501 mV at 1.26 V), and the bias unit's spread over the passives outside its row.
+Every other crossing settles within 0.29 mV, and the project's own row settling_1v14_85 is met at
+every process corner. Capacitors on the op-amp's two cascode gates and a small gate resistor for the
+output source, which hold those nodes against the kick of a full-scale step, brought that row from
+0.480, 0.307 and 0.922 mV to 0.131, 0.226 and 0.225 mV at tt, ss and ff, at the codes that the trim
+selects there (the note "Settling at the fast corner's trimmed gain code"). A class-AB drive of the
+output source through a capacitor met the row on its drawn core earlier and was left after review,
+because its gate's microsecond memory slows the recovery from a column outside the span
+(doc/notes/class_ab_drive.rst and the design review, R4 to R8). The design targets at the three
+corners (phase margin 63 degrees, noise 0.24 mV, settled from 45 ns, DC gain 67 dB) are missed at
+ff_1v26_85 for noise (0.248 mV) and settling time (from 48.1 ns) (doc/driver.rst, Margins). Every
+such case is on signoff/pending with its figure, and CI prints the list.
 
-The sign-off run of the channel ends in SIGNOFF OPEN, because its one failing row, settling_1v14_85,
-is on the pending list, and the runs of the drawn core and the drawn comparator end in SIGNOFF PASS.
-Only a run whose last line is SIGNOFF PASS is signed off. The `.ci/run` of a268cd9 took 80 minutes
-on 8 cores (485 CPU minutes), against the 30 that CI aims at and the 34 to 45 minutes of earlier
-runs (doc/cpu_time.rst).
+The sign-off runs of the channel, the drawn core and the drawn comparator end in SIGNOFF PASS. Only
+a run whose last line is SIGNOFF PASS is signed off. The `.ci/run` of a268cd9 took 80 minutes on 8
+cores (485 CPU minutes), against the 30 that CI aims at and the 34 to 45 minutes of earlier runs
+(doc/cpu_time.rst).
 
 ## Use
 
