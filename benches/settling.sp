@@ -37,6 +37,7 @@ xchannel vdd 0 col vr4 vcm vrefp vrefn gain2 gain1 gain0 track sample clkc
 .control
 set wr_singlescale
 set wr_vecnames
+
 * gain search
 set gain_probe = xchannel.out
 .include $ROOT/benches/gain_search.spice

@@ -43,6 +43,7 @@ cwire_top top 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
+
 * gain search
 set gain_probe = out
 .include $ROOT/benches/gain_search.spice
