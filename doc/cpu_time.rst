@@ -78,6 +78,15 @@ work (the later one added the comparator's own sign-off and the flow bench's sim
 routed netlist, about six minutes of one core), so most of the rise from 213 to 485 CPU minutes
 comes from the machine.
 
+The ``.ci/run`` on a clean clone of commit 5a40899 on 2026-12-27 took 65.2 minutes and 404 CPU
+minutes of user time, with the spec rows at 46.9 minutes and the planted faults at 13.5 minutes. Its
+three conversions took 26.8, 28.1 and 30.0 minutes at tt_1v20_27, ss_1v14_m40 and ff_1v26_85, and a
+settling run 3 to 4 minutes. From that commit on, the settling, stability, open-loop and noise decks
+run the conversion bench's gain search (16 operating points) before their own analyses, so that
+each is taken at the code that the trim selects. By hand at ff_1v26_85 the noise deck took 3.3 s of
+CPU to load and solve one operating point and 26.9 s with the search, and the sign-off run makes 45
+such runs (36 of them settling runs with the mismatch samples), about 18 CPU minutes in all.
+
 ``rusage all`` on the settling deck at tt_1v20_27 (3324 equations, 12089 time points, 26946
 iterations) gave 229 s in all, 164 s of it loading the devices' matrix entries and 41 s factoring,
 so the kit's PSP transistor models, not the matrix, set the time of a channel deck.

@@ -212,7 +212,7 @@ Corners and crossings
 The sign-off run judges every row with the extracted core at the three corners, each at its trimmed
 gain code, and every transistor row of the specification is met there. Settling binds at
 ss_1v14_m40 on the falling step (0.058 mV at 50 ns), and the phase margin and the driver noise bind
-at ff_1v26_85 (63.5 degrees at 0.9 V output and 0.248 mV). At ff_1v26_85 the rising step still
+at ff_1v26_85 (63.5 degrees at 0.9 V output and 0.248 mV). At ff_1v26_85 the rising step
 overshoots after slewing and rings near the crossover, and enters the 0.29 mV band at 48.1 ns. The
 stretch row at 40 ns is met only at tt_1v20_27. The cold-corner and hot-corner settling notes give
 the attempts that led to Rz and the filtered bias line as drawn, and the note on the fast corner's

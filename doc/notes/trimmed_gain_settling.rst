@@ -122,8 +122,8 @@ wide (about 0.12 kOhm), drawn in layout/driver_core.tcl. On the redrawn, extract
      - 63.5 deg
    * - DC gain at 0.6 V output
      - 71.16 dB
-     - 72.83 dB
-     - 67.42 dB
+     - 72.82 dB
+     - 67.41 dB
 
 With the column's edge at 1 ns in place of 0.1 ns, starting at the track edge (a copy of the same
 decks with the column source's two edges changed), the error at 50 ns is 0.0192, 0.0640 and

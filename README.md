@@ -176,21 +176,20 @@ missed at fast MOS with wcs passives and 85 C (1.018 and 0.517 mV at 1.14 and 1.
 unit falls to 0.69 times typical), the DC gain and the noise at slow MOS with bcs passives and 85 C
 (63.8 dB and 0.2501 mV at 1.26 V), and the bias unit's spread over the passives outside its row.
 Every other crossing settles within 0.29 mV, and the project's own row settling_1v14_85 is met at
-every process corner. Capacitors on the op-amp's two cascode gates and a small gate resistor for the
-output source, which hold those nodes against the kick of a full-scale step, brought that row from
-0.480, 0.307 and 0.922 mV to 0.131, 0.226 and 0.225 mV at tt, ss and ff, at the codes that the trim
-selects there (the note "Settling at the fast corner's trimmed gain code"). A class-AB drive of the
-output source through a capacitor met the row on its drawn core earlier and was left after review,
-because its gate's microsecond memory slows the recovery from a column outside the span
-(doc/notes/class_ab_drive.rst and the design review, R4 to R8). The design targets at the three
-corners (phase margin 63 degrees, noise 0.24 mV, settled from 45 ns, DC gain 67 dB) are missed at
-ff_1v26_85 for noise (0.248 mV) and settling time (from 48.1 ns) (doc/driver.rst, Margins). Every
-such case is on signoff/pending with its figure, and CI prints the list.
+every process corner. The op-amp's two cascode gates carry MOS capacitors and the output source's
+gate resistor is 0.12 kOhm, so that a full-scale step leaves little kick on them (the note "Settling
+at the fast corner's trimmed gain code"). A class-AB drive of the output source through a capacitor
+met the row on its drawn core and was left after review, because its gate's microsecond memory slows
+the recovery from a column outside the span (doc/notes/class_ab_drive.rst and the design review, R4
+to R8). The design targets at the three corners (phase margin 63 degrees, noise 0.24 mV, settled
+from 45 ns, DC gain 67 dB) are missed at ff_1v26_85 for noise (0.248 mV) and settling time (from
+48.1 ns) (doc/driver.rst, Margins). Every such case is on signoff/pending with its figure, and CI
+prints the list.
 
 The sign-off runs of the channel, the drawn core and the drawn comparator end in SIGNOFF PASS. Only
-a run whose last line is SIGNOFF PASS is signed off. The `.ci/run` of a268cd9 took 80 minutes on 8
-cores (485 CPU minutes), against the 30 that CI aims at and the 34 to 45 minutes of earlier runs
-(doc/cpu_time.rst).
+a run whose last line is SIGNOFF PASS is signed off. The `.ci/run` on a clean clone of 5a40899 took
+65 minutes on 8 cores (404 CPU minutes), against the 30 that CI aims at, and gave the same values.csv
+as the runs above (doc/cpu_time.rst).
 
 ## Use
 
@@ -211,12 +210,12 @@ crossing of the ranges and writes doc/comparator_crossings.rst. `make layout` dr
 and the comparator with Magic from layout/driver_core.tcl and layout/comparator.tcl, `make drc lvs
 pex` run the sign-off's checks on both (signoff/driver_core.toml and signoff/comparator.toml), and
 `make rules` runs the project's own measurement of two of the kit's rules (LU.b and the space beside
-wide metal) on each GDS. `make crossings` runs the settling, stability, open-loop and noise benches and each
-other block's shortest bench on the extracted core at every crossing of 1.14 and 1.26 V with -40
-and 85 C, for tt, ss and ff with their passives and for fast MOS with wcs passives and slow MOS with
-bcs passives (160 runs, three at a time unless `JOBS=N`, about 22 minutes on 8 cores with four), and
-writes doc/crossings.rst. `make loop_table` runs the compensation table on the schematic at the three
-corners and writes doc/loop_table.rst.
+wide metal) on each GDS. `make crossings` runs the settling, stability, open-loop and noise benches
+and each other block's shortest bench on the extracted core at every crossing of 1.14 and 1.26 V
+with -40 and 85 C, for tt, ss and ff with their passives and for fast MOS with wcs passives and slow
+MOS with bcs passives (160 runs, three at a time unless `JOBS=N`, about 35 minutes on 8 cores with
+six at commit 33ebd13), and writes doc/crossings.rst. `make loop_table` runs the compensation table
+on the schematic at the three corners and writes doc/loop_table.rst.
 
 `make model CORNER=...` runs the model bench at one corner: the block decks that give the real-number
 model its parameters, the model on the conversion bench's eight levels and on a near-Nyquist tone,
